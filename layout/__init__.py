@@ -1,0 +1,1 @@
+"""Layout generators and the drawing kernel of ogee-prescale."""

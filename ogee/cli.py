@@ -1,0 +1,79 @@
+"""The ogee command."""
+
+import argparse
+import sys
+
+from ogee import __version__
+from ogee.cells import CellError
+from ogee.errors import OgeeError
+
+
+def _netlist(args):
+    from ogee import netlist
+    for name in args.cells:
+        path = netlist.netlist(name)
+        print(f"ogee netlist: {name} -> {path}")
+    return 0
+
+
+def _layout(args):
+    from ogee import layoutcmd
+    for name in args.cells:
+        path = layoutcmd.layout(name)
+        print(f"ogee layout: {name} -> {path}")
+    return 0
+
+
+def _lef(args):
+    from ogee import lef
+    for name in args.cells:
+        path = lef.write_lef(name)
+        print(f"ogee lef: {name} -> {path}")
+    return 0
+
+
+def _verify(args):
+    from ogee import verify
+    return verify.verify(all_cells=args.all)
+
+
+def _drawn(args):
+    from ogee.cells import drawn
+    print(" ".join(cell.name for cell in drawn()))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ogee", description="ogee-prescale cell library tools")
+    parser.add_argument("--version", action="version", version=__version__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="CDL of a cell's schematic, into build/netlist")
+    command.add_argument("cells", nargs="+", metavar="CELL")
+    command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("layout", help="run a cell's generator, GDS into build/gds")
+    command.add_argument("cells", nargs="+", metavar="CELL")
+    command.set_defaults(run=_layout)
+
+    command = commands.add_parser("lef", help="LEF abstract from the built GDS, into build/lef")
+    command.add_argument("cells", nargs="+", metavar="CELL")
+    command.set_defaults(run=_lef)
+
+    command = commands.add_parser("verify", help="signoff's drc, abutment and lvs, passed through")
+    command.add_argument("--all", action="store_true", help="every configured cell (the only mode)")
+    command.set_defaults(run=_verify)
+
+    command = commands.add_parser("drawn", help="list the cells whose schematic and generator exist")
+    command.set_defaults(run=_drawn)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (OgeeError, CellError) as error:
+        print(f"ogee {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,7 +5,7 @@ from layout.kernel import Canvas, LayoutError, Strip, poly_contact, row_frame, r
 
 # Device widths in um, as in the schematic
 STAGE1_PMOS = 0.84      # D and CLK in series
-STAGE12_NMOS = 0.74     # D (stage 1), X and CLK (stage 2)
+STAGE12_NMOS = 0.66     # D (stage 1), X and CLK (stage 2)
 STAGE2_PMOS = 0.84      # precharge on CLK, and the stage 3 pull-up on Y
 STAGE3_NMOS = 0.30      # Y and CLK in series; kept weak for the rising-edge race
 OUTPUT_NMOS = 0.74      # two fingers
@@ -14,8 +14,8 @@ OUTPUT_PMOS = 1.12      # two fingers
 # Stage-2 clocked NMOS channel length
 STAGE2_CLOCK_LENGTH = 0.13
 
-NMOS_BOTTOM = 0.40
-PMOS_TOP = 3.38
+NMOS_BOTTOM = 0.48
+PMOS_TOP = 3.30
 
 # Middle channel between the N and P rows: Metal1 levels and the clock poly bar
 X_LEVEL = (1.30, 1.46)          # X route and the contact on the stage-2 X gate

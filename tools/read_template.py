@@ -101,7 +101,10 @@ def majority(values, what):
 def read_template(gds_path, lef_path, named=NAMED_CELLS):
     site_width, row_height = read_site(lef_path)
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise TemplateError(f"cannot read {gds_path}: {error}") from None
     figures = {}
     for cell in layout.each_cell():
         if cell.name.startswith("sg13g2_") and boxes(layout, cell, "prBoundary.boundary"):

@@ -1,0 +1,77 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO og_tspc_dff_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN og_tspc_dff_2 0 0 ;
+  SIZE 6.24 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.98 0.625 2.38 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.255 1.98 2.545 2.38 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.135 0.55 5.425 3.23 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.24 4 ;
+        RECT 0.23 2.58 0.39 3.56 ;
+        RECT 2.07 2.58 2.23 3.56 ;
+        RECT 3.42 2.58 3.58 3.56 ;
+        RECT 4.69 2.27 4.85 3.56 ;
+        RECT 5.71 2.27 5.87 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0.74 0.22 0.9 1.11 ;
+        RECT 1.56 0.22 1.72 1.11 ;
+        RECT 3.11 0.22 3.27 0.76 ;
+        RECT 4.69 0.22 4.85 1.15 ;
+        RECT 5.71 0.22 5.87 1.15 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.23 0.51 0.39 1.46 ;
+      RECT 0.39 1.3 2.42 1.46 ;
+      RECT 1.05 1.46 1.21 3.18 ;
+      RECT 1.56 1.64 1.72 3.18 ;
+      RECT 1.72 1.64 3.885 1.8 ;
+      RECT 2.6 0.51 2.76 1.64 ;
+      RECT 4.065 0.5 4.225 3.18 ;
+      RECT 4.225 1.64 4.855 1.8 ;
+  END
+END og_tspc_dff_2
+
+END LIBRARY

@@ -1,0 +1,6 @@
+* og_tspc_dff_2 with a MOS line that lost its bulk net
+.SUBCKT og_tspc_dff_2 D CLK Q VDD VSS
+*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+MP1 n1 D VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+MN1 X D VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS

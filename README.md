@@ -1,0 +1,45 @@
+# ogee-prescale
+
+ogee-prescale is a small standard-cell library for the core rows of the IHP SG13G2 kit, built for the feedback divider of a PLL. Its centre is a true single-phase clock (TSPC) D flip-flop, with a static master-slave flop beside it, and selects, tri-state drivers and a clock buffer around them. Every cell is drawn on the kit's CoreSite (0.48 um sites, 3.78 um rows), carries its own taps and abuts the kit's cells.
+
+## Status
+
+| cell | function | width (sites) | drawn |
+|---|---|---|---|
+| og_tspc_dff_2 | TSPC positive-edge D flop, 11 transistors | 13 | yes |
+| og_msdff_2, og_mux2_2, og_tbuf_4 | static flop, 2:1 select, tri-state buffer | | not yet |
+| og_tspc_dff_4, og_tspc_dffr_2, og_tspc_and2dff_2, og_muxi2_2, og_mux2_4, og_mux4_2, og_tinv_2, og_clkbuf_8 | the rest of the set | | not yet |
+
+Everything not built yet, and every figure not met yet, is listed in `signoff/pending`, which `make test` prints.
+
+## Setting up
+
+The machine needs the tools of the flow on PATH (xschem, KLayout, Magic, Netgen, ngspice), the kit under `PDK_ROOT` and the sign-off command `signoff`, which the project needs and does not ship. Then:
+
+```sh
+python3 -m pip install -e '.[test]'
+export PDK=ihp-sg13g2
+make library    # netlists, layouts and LEF abstracts of every drawn cell, into build/
+make test       # pytest, the build, then `signoff run signoff/ogee.toml` whole, then signoff/pending
+```
+
+`make test` fails when `signoff` fails. Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when it is missing.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `ogee netlist CELL` | xschem netlist of `cells/CELL.sch`, as CDL in `build/netlist/` |
+| `ogee layout CELL` | runs the cell's generator, GDS in `build/gds/` |
+| `ogee lef CELL` | LEF abstract from the built GDS, in `build/lef/` |
+| `ogee verify --all` | `signoff run signoff/ogee.toml --only drc,abutment,lvs`, passed through |
+| `ogee drawn` | lists the cells whose schematic and generator both exist |
+| `make views` | copies the built LEF into the committed `lef/` folder (never run by CI) |
+
+An unknown cell, a missing schematic or netlist, or a garbled netlist stops a command with a one-line message and a non-zero exit, and leaves the files it would have written as they were.
+
+## Layout
+
+Generators in `layout/` draw with `klayout.db` on the kit's layers, found by name in the kit's KLayout layer properties, and take every rule value by name from the kit's rule table (`Gat_a`, `Cnt_f` and so on). The row template in `layout/template.py` is generated from the kit's own cells by `tools/read_template.py`, and a test rereads the kit and compares. The committed LEF abstracts are written from the built GDS and must equal what CI rebuilds.

@@ -110,7 +110,7 @@ C {ipin.sym} -160 20 0 0 {name=p2 lab=CLK}
 C {lab_wire.sym} 100 -100 0 0 {name=l6 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MP3
 l=0.13u
-w=0.84u
+w=0.42u
 ng=1
 m=1
 model=sg13_lv_pmos

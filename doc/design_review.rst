@@ -31,7 +31,7 @@ not exist yet says so, and the missing part stands in ``signoff/pending`` under 
      - high
      - Glitch bench on both edges with Q and QN probed, clock_slew with QN held through falling
        edges, both also at mos_ff, 1.32 V, -40 C. The precharge PMOS and the stage-three NMOS
-       are sized for the race (0.84 um and 0.30 um in og_tspc_dff_2), with one hand calculation
+       are sized for the race (0.42 um and 0.30 um in og_tspc_dff_2), with one hand calculation
        of the droop.
      - The sizes of og_tspc_dff_2 were chosen from schematic-level sketches at tt, ss and ff,
        which are not kept as a bench. The glitch and clock_slew benches and the hand
@@ -112,22 +112,29 @@ not exist yet says so, and the missing part stands in ``signoff/pending`` under 
        ``signoff run`` places og_tspc_dff_2 beside kit cells.
    * - R2-1
      - clock_slew only runs a divide-by-2, which never holds D=0 and Q=0 through a slow rising
-       edge. There the stage-three pull-down drains QN while Y is still precharged, so Q pulses
-       and a divider counts once too often.
+       edge. There the stage-three pull-down drains QN while the precharge PMOS still holds Y
+       high against stage two, so QN droops and Q may pulse.
      - high
-     - clock_slew adds rising edges with D=0 and Q=0 and holds Q and QN within 10% throughout.
-       glitch runs at max_transition, for every TSPC cell.
-     - Not built yet (``plan:review2:rising_edge_slew``). The stage-three NMOS of
-       og_tspc_dff_2 is kept at 0.30 um against 0.66 um in stage two for this race, and the
-       schematic-level sketches left little margin under 10%, so this bench may well ask for
-       a resize.
+     - The precharge PMOS of og_tspc_dff_2 was cut from 0.84 um to 0.42 um, so that stage two
+       overcomes it earlier on a slow edge. clock_slew adds rising edges with D=0 and Q=0 and
+       holds Q and QN within 10% throughout, and glitch runs at max_transition, for every TSPC
+       cell.
+     - The case holds. Short runs of the extracted cell (D and Q low, one slow rising edge) showed
+       the QN droop passing 10% at the fast corner for slower edges, and less so after the
+       precharge PMOS was made weaker. Q itself stayed near ground. The bench rows are not built
+       yet (``plan:review2:rising_edge_slew``), and this state will set the clock slew tolerance
+       at the fast corner.
    * - R2-2
-     - The 5% clock-to-Q rule accepts a hold time after which X floats at about 0.25 V, the
-       stage-two NMOS leaks, Y drains and Q falls back later in the phase.
+     - The 5% clock-to-Q rule accepts a hold time after which X floats a few hundred mV above
+       ground, the stage-two NMOS leaks, Y drains and Q falls back later in the phase.
      - high
      - A setup or hold point is accepted only if X, Y and QN also settle within 10% of their
        rails and Q holds to the end of the longest allowed phase.
-     - Not built yet (``plan:review2:hold_acceptance``).
+     - The case holds. In short runs of the extracted cell at mos_ff, 1.32 V and 125 C, with a
+       slow clock edge and a 30 ns clock-high phase, Q held when D fell long after the edge, but
+       not when D fell just before the clock's midpoint, where clock-to-Q had not grown by even
+       1% and the 5% rule would accept the point. X was left floating above ground there. Not
+       built yet (``plan:review2:hold_acceptance``).
    * - R2-3
      - LEF abstracts left Metal2 inside a cell out of OBS, so a router could cross a strap and
        short two nets.

@@ -6,7 +6,8 @@ from layout.kernel import Canvas, LayoutError, Strip, poly_contact, row_frame, r
 # Device widths in um, as in the schematic
 STAGE1_PMOS = 0.84      # D and CLK in series
 STAGE12_NMOS = 0.66     # D (stage 1), X and CLK (stage 2)
-STAGE2_PMOS = 0.84      # precharge on CLK, and the stage 3 pull-up on Y
+PRECHARGE_PMOS = 0.42   # weak, so stage 2 wins early on a slow rising edge
+STAGE3_PMOS = 0.84      # pull-up of QN on Y
 STAGE3_NMOS = 0.30      # Y and CLK in series; kept weak for the rising-edge race
 OUTPUT_NMOS = 0.74      # two fingers
 OUTPUT_PMOS = 1.12      # two fingers
@@ -65,48 +66,49 @@ def og_tspc_dff_2():
     row_frame(canvas, width)
 
     # devices
-    n1 = Strip("n", NMOS_BOTTOM, n_top, [
+    evaluate_n = Strip("n", NMOS_BOTTOM, n_top, [
         ("t", "X", True), ("g", "D", c_d),
         ("t", "VSS", True, [c_d + 0.255, c_clk2 - 0.255]), ("g", "CLK", c_clk2, STAGE2_CLOCK_LENGTH),
         ("t", "n2", False), ("g", "X", c_x),
         ("t", "Y", True)])
-    n1.draw(canvas, right_contact=n1_y_contact)
-    p1 = Strip("p", PMOS_TOP - STAGE1_PMOS, PMOS_TOP, [
+    evaluate_n.draw(canvas, right_contact=n1_y_contact)
+    input_p = Strip("p", PMOS_TOP - STAGE1_PMOS, PMOS_TOP, [
         ("t", "VDD", True), ("g", "D", c_d), ("t", "n1", False), ("g", "CLK", c_clk1), ("t", "X", True)])
-    p1.draw(canvas)
-    p2 = Strip("p", PMOS_TOP - STAGE2_PMOS, PMOS_TOP, [
-        ("t", "Y", True), ("g", "CLK", c_clk2),
-        ("t", "VDD", True, [c_clk2 + 0.255, c_y - 0.255]), ("g", "Y", c_y),
-        ("t", "QN", True)])
-    p2.draw(canvas, right_contact=qn_contact)
-    n2 = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + STAGE3_NMOS, [
+    input_p.draw(canvas)
+    precharge = Strip("p", PMOS_TOP - PRECHARGE_PMOS, PMOS_TOP, [
+        ("t", "Y", True), ("g", "CLK", c_clk2), ("t", "VDD", True)])
+    precharge.draw(canvas)
+    stage3_p = Strip("p", PMOS_TOP - STAGE3_PMOS, PMOS_TOP, [
+        ("t", "VDD", True), ("g", "Y", c_y), ("t", "QN", True)])
+    stage3_p.draw(canvas, right_contact=qn_contact)
+    stage3_n = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + STAGE3_NMOS, [
         ("t", "VSS", True), ("g", "CLK", c_clk3), ("t", "n3", False), ("g", "Y", c_y), ("t", "QN", True)])
-    n2.draw(canvas, right_contact=qn_contact)
-    n3 = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + OUTPUT_NMOS, [
+    stage3_n.draw(canvas, right_contact=qn_contact)
+    output_n = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + OUTPUT_NMOS, [
         ("t", "VSS", True), ("g", "QN", c_out1), ("t", "Q", True), ("g", "QN", c_out2), ("t", "VSS", True)])
-    n3.draw(canvas)
-    p3 = Strip("p", PMOS_TOP - OUTPUT_PMOS, PMOS_TOP, [
+    output_n.draw(canvas)
+    output_p = Strip("p", PMOS_TOP - OUTPUT_PMOS, PMOS_TOP, [
         ("t", "VDD", True), ("g", "QN", c_out1), ("t", "Q", True), ("g", "QN", c_out2), ("t", "VDD", True)])
-    p3.draw(canvas)
+    output_p.draw(canvas)
 
     cap = r.gate_endcap
     low = NMOS_BOTTOM - cap
 
     # D: one line through both rows, contact in the upper channel on a pad that leans left
-    p1.gate_poly(canvas, 0, low, p1.top + cap)
+    input_p.gate_poly(canvas, 0, low, input_p.top + cap)
     d_contact = snap(c_d - 0.085)
     poly_contact(canvas, d_contact, UPPER_CONTACT_Y, pad_x=(c_d - 0.235, c_d + half_gate))
     signal_pin(canvas, "D", _grid(d_contact), *UPPER_PIN)
 
     # CLK: stage-1 PMOS stub, the shared stage-2 line and the stage-3 NMOS stub on one poly bar
-    p1.gate_poly(canvas, 1, CLOCK_BAR_HIGH[0], p1.top + cap)
-    n1.gate_poly(canvas, 1, low, CLOCK_BAR_HIGH[1])
-    p2.gate_poly(canvas, 0, CLOCK_BAR_HIGH[0], p2.top + cap)
+    input_p.gate_poly(canvas, 1, CLOCK_BAR_HIGH[0], input_p.top + cap)
+    evaluate_n.gate_poly(canvas, 1, low, CLOCK_BAR_HIGH[1])
+    precharge.gate_poly(canvas, 0, CLOCK_BAR_HIGH[0], precharge.top + cap)
     step = snap(n1_right + r.poly_to_active)
     canvas.box("GatPoly", c_clk1 - half_gate, CLOCK_BAR_HIGH[0], step + length, CLOCK_BAR_HIGH[1])
     canvas.box("GatPoly", step, CLOCK_BAR_LOW[0], step + length, CLOCK_BAR_HIGH[1])
     canvas.box("GatPoly", step, CLOCK_BAR_LOW[0], c_clk3 + half_gate, CLOCK_BAR_LOW[1])
-    n2.gate_poly(canvas, 0, low, CLOCK_BAR_LOW[1])
+    stage3_n.gate_poly(canvas, 0, low, CLOCK_BAR_LOW[1])
     clk_pin = _grid(c_x)
     if not (c_clk2 + 0.3 < clk_pin < step - 0.3):
         raise LayoutError("og_tspc_dff_2: no room for the CLK pin on the clock bar")
@@ -115,29 +117,29 @@ def og_tspc_dff_2():
     signal_pin(canvas, "CLK", clk_pin, *UPPER_PIN)
 
     # X: stage-1 drains to the stage-2 NMOS gate, along the lower level
-    n1.gate_poly(canvas, 2, low, X_LEVEL[1] + r.poly_enclosure)
+    evaluate_n.gate_poly(canvas, 2, low, X_LEVEL[1] + r.poly_enclosure)
     x_contact = snap(c_x - 0.085)
     poly_contact(canvas, x_contact, sum(X_LEVEL) / 2, pad_x=(c_x - 0.235, c_x + half_gate))
-    x_left = n1.terminal_x("X")[0]
-    x_right = p1.terminal_x("X")[0]
+    x_left = evaluate_n.terminal_x("X")[0]
+    x_right = input_p.terminal_x("X")[0]
     _wire_down(canvas, x_left, n_top, X_LEVEL)
-    _wire_up(canvas, x_right, p1.bottom, X_LEVEL)
+    _wire_up(canvas, x_right, input_p.bottom, X_LEVEL)
     canvas.box("Metal1", x_left - 0.08, X_LEVEL[0], x_contact + 0.13, X_LEVEL[1])
 
     # Y: precharge drain and stage-2 drain to the stage-3 gate line, along the upper level
-    y_precharge = p2.terminal_x("Y")[0]
-    y_evaluate = n1.terminal_x("Y")[0]
-    _wire_up(canvas, y_precharge, p2.bottom, Y_LEVEL)
+    y_precharge = precharge.terminal_x("Y")[0]
+    y_evaluate = evaluate_n.terminal_x("Y")[0]
+    _wire_up(canvas, y_precharge, precharge.bottom, Y_LEVEL)
     _wire_down(canvas, y_evaluate, n_top, Y_LEVEL)
-    n2.gate_poly(canvas, 1, low, p2.top + cap)
+    stage3_p.gate_poly(canvas, 0, low, stage3_p.top + cap)
     poly_contact(canvas, c_y, sum(Y_LEVEL) / 2)
     canvas.box("Metal1", y_precharge - 0.08, Y_LEVEL[0], c_y + 0.13, Y_LEVEL[1])
 
     # QN: both stage-3 drains in one strap, to the output gates
     qn_y = sum(Y_LEVEL) / 2
-    canvas.box("Metal1", qn_contact - 0.08, NMOS_BOTTOM + 0.07, qn_contact + 0.08, p2.bottom + 0.2)
-    p3.gate_poly(canvas, 0, low, p3.top + cap)
-    p3.gate_poly(canvas, 1, low, p3.top + cap)
+    canvas.box("Metal1", qn_contact - 0.08, NMOS_BOTTOM + 0.07, qn_contact + 0.08, stage3_p.bottom + 0.2)
+    output_p.gate_poly(canvas, 0, low, output_p.top + cap)
+    output_p.gate_poly(canvas, 1, low, output_p.top + cap)
     canvas.box("GatPoly", c_out1, qn_y - 0.065, c_out2, qn_y + 0.065)
     qn_gate_contact = snap(c_out1 - 0.3)
     poly_contact(canvas, qn_gate_contact, qn_y, pad_x=(qn_gate_contact - 0.15, c_out1 + half_gate))
@@ -147,10 +149,10 @@ def og_tspc_dff_2():
     signal_pin(canvas, "Q", q_contact, NMOS_BOTTOM + 0.07, PMOS_TOP - 0.07)
 
     # rails
-    for strip, rail in ((n1, 0.0), (n2, 0.0), (n3, 0.0)):
+    for strip, rail in ((evaluate_n, 0.0), (stage3_n, 0.0), (output_n, 0.0)):
         for x in strip.terminal_x("VSS"):
             canvas.box("Metal1", x - 0.08, rail, x + 0.08, strip.bottom + 0.2)
-    for strip in (p1, p2, p3):
+    for strip in (input_p, precharge, stage3_p, output_p):
         for x in strip.terminal_x("VDD"):
             canvas.box("Metal1", x - 0.08, strip.top - 0.2, x + 0.08, template.ROW_HEIGHT)
     return canvas

@@ -41,7 +41,7 @@ MACRO og_tspc_dff_2
       LAYER Metal1 ;
         RECT 0 3.56 6.24 4 ;
         RECT 0.23 2.58 0.39 3.56 ;
-        RECT 2.07 2.58 2.23 3.56 ;
+        RECT 2.07 2.96 2.23 3.56 ;
         RECT 3.42 2.58 3.58 3.56 ;
         RECT 4.69 2.27 4.85 3.56 ;
         RECT 5.71 2.27 5.87 3.56 ;
@@ -66,7 +66,7 @@ MACRO og_tspc_dff_2
       RECT 0.23 0.51 0.39 1.46 ;
       RECT 0.39 1.3 2.42 1.46 ;
       RECT 1.05 1.46 1.21 3.18 ;
-      RECT 1.56 1.64 1.72 3.18 ;
+      RECT 1.56 1.64 1.72 3.22 ;
       RECT 1.72 1.64 3.885 1.8 ;
       RECT 2.6 0.51 2.76 1.64 ;
       RECT 4.065 0.5 4.225 3.18 ;

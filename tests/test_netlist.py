@@ -14,7 +14,7 @@ DEVICES = {
     "MP1": ("n1 D VDD VDD", "sg13_lv_pmos", 0.84, 1),
     "MP2": ("X CLK n1 VDD", "sg13_lv_pmos", 0.84, 1),
     "MN1": ("X D VSS VSS", "sg13_lv_nmos", 0.66, 1),
-    "MP3": ("Y CLK VDD VDD", "sg13_lv_pmos", 0.84, 1),
+    "MP3": ("Y CLK VDD VDD", "sg13_lv_pmos", 0.42, 1),
     "MN2": ("Y X n2 VSS", "sg13_lv_nmos", 0.66, 1),
     "MN3": ("n2 CLK VSS VSS", "sg13_lv_nmos", 0.66, 1),
     "MP4": ("QN Y VDD VDD", "sg13_lv_pmos", 0.84, 1),

@@ -120,7 +120,7 @@ def contact_count(length, rules_):
     return 1 + int(math.floor((usable - rules_.cont) / (rules_.cont + rules_.cont_space) + 1e-9))
 
 
-def contact_column(canvas, x, y1, y2, *, strap=True):
+def contact_column(canvas, x, y1, y2):
     """A column of contacts centred on x between y1 and y2 (an Activ span), with a Metal1 strap.
 
     Returns the strap's (bottom, top)."""
@@ -135,8 +135,6 @@ def contact_column(canvas, x, y1, y2, *, strap=True):
     for index in range(count):
         bottom = start + index * pitch
         canvas.box("Cont", x - half, bottom, x + half, bottom + r.cont)
-    if not strap:
-        return None
     bottom, top = start - r.m1_endcap, start + span + r.m1_endcap
     canvas.box("Metal1", x - r.m1_width / 2, bottom, x + r.m1_width / 2, top)
     return snap(bottom), snap(top)
@@ -174,10 +172,6 @@ class Strip:
         self.items = items
         self.terminals = {}
         self.gates = []
-
-    @property
-    def width(self):
-        return snap(self.top - self.bottom)
 
     def draw(self, canvas, *, left_contact=None, right_contact=None):
         """Draws Activ, gates (over Activ with end caps) and contacts.

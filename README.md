@@ -43,3 +43,7 @@ An unknown cell, a missing schematic or netlist, or a garbled netlist stops a co
 ## Layout
 
 Generators in `layout/` draw with `klayout.db` on the kit's layers, found by name in the kit's KLayout layer properties, and take every rule value by name from the kit's rule table (`Gat_a`, `Cnt_f` and so on). The row template in `layout/template.py` is generated from the kit's own cells by `tools/read_template.py`, and a test rereads the kit and compares. The committed LEF abstracts are written from the built GDS and must equal what CI rebuilds.
+
+## Documents
+
+`doc/design_review.rst` keeps the findings of the design reviews of the plan, each with the test or run that covers it, and says which of those are not built yet.

@@ -111,3 +111,24 @@ def test_fault_patches_say_so_and_apply(tmp_path):
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_command_fails_cleanly_in_a_bare_tree(tmp_path, monkeypatch, capsys, sentinel):
+    import shutil
+
+    import ogee.cells
+    monkeypatch.setattr(ogee.cells, "ROOT", tmp_path)
+    monkeypatch.setattr(layoutcmd, "ROOT", tmp_path)
+    target = sentinel(tmp_path / "build" / "gds" / f"{CELL}.gds")
+
+    status, message = run(["layout", CELL], capsys)
+    assert status != 0 and "missing schematic" in message
+
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / f"{CELL}.sch", tmp_path / "cells")
+    netlist = tmp_path / "build" / "netlist" / f"{CELL}.cdl"
+    netlist.parent.mkdir(parents=True)
+    shutil.copy(CASES / "layout_garbled.cdl", netlist)
+    status, message = run(["layout", CELL], capsys)
+    assert status != 0 and str(netlist) in message
+    assert target.read_text() == "earlier output\n"

@@ -276,6 +276,16 @@ def on_track(x):
     return abs(x / template.SITE_WIDTH - round(x / template.SITE_WIDTH)) < 1e-6
 
 
+def nearest_track(x):
+    return snap(round(x / template.SITE_WIDTH) * template.SITE_WIDTH)
+
+
+def whole_sites(width):
+    """The least width of whole sites that holds width."""
+    pitch = round(template.SITE_WIDTH * 1000)
+    return snap(-(-round(width * 1000) // pitch) * pitch / 1000)
+
+
 def signal_pin(canvas, net, x, y1, y2):
     """A signal pin: a Metal1 bar centred on the routing grid at x, wide enough for one Via1."""
     r = rules()

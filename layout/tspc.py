@@ -1,7 +1,8 @@
 """TSPC flip-flops: og_tspc_dff_2."""
 
 from layout import template
-from layout.kernel import Canvas, LayoutError, Strip, poly_contact, row_frame, rules, signal_pin, snap
+from layout.kernel import (Canvas, LayoutError, Strip, nearest_track, on_track, poly_contact, row_frame,
+                           rules, signal_pin, snap, whole_sites)
 
 # Device widths in um, as in the schematic
 STAGE1_PMOS = 0.84      # D and CLK in series
@@ -55,12 +56,12 @@ def og_tspc_dff_2():
     c_out1 = snap(out_left + end)
     q_contact = snap(c_out1 + contacted_pitch / 2)
     # Q lands on the routing grid
-    shift = snap(-q_contact % template.SITE_WIDTH) if not _on_grid(q_contact) else 0.0
+    shift = snap(-q_contact % template.SITE_WIDTH) if not on_track(q_contact) else 0.0
     c_out1 = snap(c_out1 + shift)
     q_contact = snap(q_contact + shift)
     c_out2 = snap(c_out1 + contacted_pitch)
     out_right = c_out2 + end
-    width = _sites(out_right + 0.12)
+    width = whole_sites(out_right + 0.12)
 
     n_top = snap(NMOS_BOTTOM + STAGE12_NMOS)
     row_frame(canvas, width)
@@ -98,7 +99,7 @@ def og_tspc_dff_2():
     input_p.gate_poly(canvas, 0, low, input_p.top + cap)
     d_contact = snap(c_d - 0.085)
     poly_contact(canvas, d_contact, UPPER_CONTACT_Y, pad_x=(c_d - 0.235, c_d + half_gate))
-    signal_pin(canvas, "D", _grid(d_contact), *UPPER_PIN)
+    signal_pin(canvas, "D", nearest_track(d_contact), *UPPER_PIN)
 
     # CLK: stage-1 PMOS stub, the shared stage-2 line and the stage-3 NMOS stub on one poly bar
     input_p.gate_poly(canvas, 1, CLOCK_BAR_HIGH[0], input_p.top + cap)
@@ -109,7 +110,7 @@ def og_tspc_dff_2():
     canvas.box("GatPoly", step, CLOCK_BAR_LOW[0], step + length, CLOCK_BAR_HIGH[1])
     canvas.box("GatPoly", step, CLOCK_BAR_LOW[0], c_clk3 + half_gate, CLOCK_BAR_LOW[1])
     stage3_n.gate_poly(canvas, 0, low, CLOCK_BAR_LOW[1])
-    clk_pin = _grid(c_x)
+    clk_pin = nearest_track(c_x)
     if not (c_clk2 + 0.3 < clk_pin < step - 0.3):
         raise LayoutError("og_tspc_dff_2: no room for the CLK pin on the clock bar")
     poly_contact(canvas, clk_pin, UPPER_CONTACT_Y, pad_x=(clk_pin - 0.15, clk_pin + 0.15))
@@ -149,9 +150,9 @@ def og_tspc_dff_2():
     signal_pin(canvas, "Q", q_contact, NMOS_BOTTOM + 0.07, PMOS_TOP - 0.07)
 
     # rails
-    for strip, rail in ((evaluate_n, 0.0), (stage3_n, 0.0), (output_n, 0.0)):
+    for strip in (evaluate_n, stage3_n, output_n):
         for x in strip.terminal_x("VSS"):
-            canvas.box("Metal1", x - 0.08, rail, x + 0.08, strip.bottom + 0.2)
+            canvas.box("Metal1", x - 0.08, 0.0, x + 0.08, strip.bottom + 0.2)
     for strip in (input_p, precharge, stage3_p, output_p):
         for x in strip.terminal_x("VDD"):
             canvas.box("Metal1", x - 0.08, strip.top - 0.2, x + 0.08, template.ROW_HEIGHT)
@@ -164,23 +165,6 @@ def _wire_up(canvas, x, row_bottom, level):
 
 def _wire_down(canvas, x, row_top, level):
     canvas.box("Metal1", x - 0.08, row_top - 0.2, x + 0.08, level[1])
-
-
-def _on_grid(x):
-    pitch = template.SITE_WIDTH
-    return abs(x / pitch - round(x / pitch)) < 1e-6
-
-
-def _grid(x):
-    """Nearest point of the routing grid."""
-    pitch = template.SITE_WIDTH
-    return snap(round(x / pitch) * pitch)
-
-
-def _sites(width):
-    pitch = template.SITE_WIDTH
-    sites = -(-round(width * 1000) // round(pitch * 1000))
-    return snap(sites * pitch)
 
 
 GENERATORS = {"og_tspc_dff_2": og_tspc_dff_2}

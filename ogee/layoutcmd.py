@@ -1,12 +1,11 @@
 """`ogee layout`: runs a cell's generator and writes build/gds/CELL.gds."""
 
-import os
-import tempfile
 from pathlib import Path
 
 from ogee import cdl
 from ogee.cells import ROOT, generator, lookup
 from ogee.errors import OgeeError
+from ogee.files import install
 
 
 def layout(name, *, schematic=None, netlist=None, out_dir=None):
@@ -34,14 +33,4 @@ def layout(name, *, schematic=None, netlist=None, out_dir=None):
         raise OgeeError(f"{name}: generator made top cells {tops}")
 
     out_dir = Path(out_dir) if out_dir else ROOT / "build" / "gds"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{name}.gds"
-    handle, temporary = tempfile.mkstemp(prefix=f".{name}.", suffix=".gds", dir=out_dir)
-    os.close(handle)
-    try:
-        canvas.save(temporary)
-        os.replace(temporary, target)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-    return target
+    return install(out_dir / f"{name}.gds", canvas.save)

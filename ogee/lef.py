@@ -1,7 +1,5 @@
 """LEF abstract of a cell, read from its built GDS and CDL."""
 
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +8,7 @@ from layout import kit, template
 from ogee import cells
 from ogee.cdl import check_ports, read as read_cdl
 from ogee.errors import OgeeError
+from ogee.files import install
 
 # LEF routing and via layers, bottom up, by their kit names
 STACK = (
@@ -37,18 +36,7 @@ def write_lef(name, *, gds=None, cdl=None, out_dir=None):
 
     text = abstract(name, gds, subckt)
 
-    out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{name}.lef"
-    handle, temporary = tempfile.mkstemp(prefix=f".{name}.", suffix=".lef", dir=out_dir)
-    try:
-        with os.fdopen(handle, "w", encoding="ascii") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, target)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return target
+    return install(out_dir / f"{name}.lef", lambda path: Path(path).write_text(text, encoding="ascii"))
 
 
 def abstract(name, gds, subckt):

@@ -6,11 +6,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from layout.kit import KIT
 from ogee import cdl
 from ogee.cells import ROOT, lookup
 from ogee.errors import OgeeError
+from ogee.files import install
 
-KIT = "ihp-sg13g2"
 TIMEOUT = 120
 
 # Undo is kept in memory, because with undo files on disk xschem drops
@@ -43,15 +44,7 @@ def netlist(name, *, schematic=None, out_dir=None):
     if undirected:
         raise NetlistError(f"{checked}: no *.PININFO direction for {' '.join(undirected)}")
 
-    # install atomically
-    target = out_dir / f"{name}.cdl"
-    temporary = out_dir / f".{name}.cdl.tmp"
-    try:
-        shutil.copyfile(checked, temporary)
-        os.replace(temporary, target)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return target
+    return install(out_dir / f"{name}.cdl", lambda path: shutil.copyfile(checked, path))
 
 
 def run_xschem(schematic, run_dir, output):

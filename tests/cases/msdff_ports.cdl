@@ -1,0 +1,5 @@
+* Port list of og_msdff_2 for its layout tests
+.SUBCKT og_msdff_2 D CLK Q VDD VSS
+*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+MN3 a clkb D VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+.ENDS

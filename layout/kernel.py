@@ -9,6 +9,9 @@ from layout import kit, template
 DBU = 0.001
 GRID = 0.005
 
+# Inner shapes keep this far from the cell's sides, so that any neighbour abuts cleanly in any flip
+SIDE_MARGIN = 0.12
+
 
 class LayoutError(RuntimeError):
     pass
@@ -135,15 +138,25 @@ def contact_column(canvas, x, y1, y2):
     for index in range(count):
         bottom = start + index * pitch
         canvas.box("Cont", x - half, bottom, x + half, bottom + r.cont)
-    bottom, top = start - r.m1_endcap, start + span + r.m1_endcap
+    bottom, top = strap_span(y1, y2)
     canvas.box("Metal1", x - r.m1_width / 2, bottom, x + r.m1_width / 2, top)
-    return snap(bottom), snap(top)
+    return bottom, top
 
 
-def poly_contact(canvas, x, y, *, pad_x=None):
+def strap_span(y1, y2):
+    """Bottom and top of the Metal1 strap that contact_column draws over an Activ span, without drawing it."""
+    r = rules()
+    count = contact_count(y2 - y1, r)
+    span = count * r.cont + (count - 1) * r.cont_space
+    start = (y1 + y2) / 2 - span / 2
+    return snap(start - r.m1_endcap), snap(start + span + r.m1_endcap)
+
+
+def poly_contact(canvas, x, y, *, pad_x=None, upright=False):
     """Contact on GatPoly centred at (x, y) with its poly pad and a Metal1 landing.
 
-    pad_x, if given, is the (left, right) extent of the poly pad; it must enclose the contact."""
+    pad_x, if given, is the (left, right) extent of the poly pad; it must enclose the contact.
+    The landing's end caps lie along x, or along y when upright, for a landing hemmed in at its sides."""
     r = rules()
     half = r.cont / 2
     encl = r.poly_enclosure
@@ -152,7 +165,10 @@ def poly_contact(canvas, x, y, *, pad_x=None):
         raise LayoutError(f"{canvas.name}: poly pad at x={x} does not enclose its contact")
     canvas.box("GatPoly", left, y - half - encl, right, y + half + encl)
     canvas.box("Cont", x - half, y - half, x + half, y + half)
-    canvas.box("Metal1", x - half - r.m1_endcap, y - half, x + half + r.m1_endcap, y + half)
+    if upright:
+        canvas.box("Metal1", x - r.m1_width / 2, y - half - r.m1_endcap, x + r.m1_width / 2, y + half + r.m1_endcap)
+    else:
+        canvas.box("Metal1", x - half - r.m1_endcap, y - half, x + half + r.m1_endcap, y + half)
 
 
 class Strip:
@@ -286,12 +302,26 @@ def whole_sites(width):
     return snap(-(-round(width * 1000) // pitch) * pitch / 1000)
 
 
+def first_track(canvas, net, low, high=None):
+    """The first routing track at or right of low; it must not lie past high."""
+    pitch = template.SITE_WIDTH
+    x = snap(math.ceil(low / pitch - 1e-6) * pitch)
+    if high is not None and x > high + 1e-9:
+        raise LayoutError(f"{canvas.name}: no routing track for pin {net} between x={low:.3f} and x={high:.3f}")
+    return x
+
+
+def pin_half_width():
+    """Half the width of a signal pin: one Via1 with its end caps."""
+    r = rules()
+    return snap((r.via1 + 2 * r.via1_endcap) / 2)
+
+
 def signal_pin(canvas, net, x, y1, y2):
     """A signal pin: a Metal1 bar centred on the routing grid at x, wide enough for one Via1."""
-    r = rules()
     if not on_track(x):
         raise LayoutError(f"{canvas.name}: pin {net} at x={x} is off the {template.SITE_WIDTH} um grid")
-    half = snap((r.via1 + 2 * r.via1_endcap) / 2)
+    half = pin_half_width()
     if y2 - y1 < 2 * half - 1e-9:
         raise LayoutError(f"{canvas.name}: pin {net} is shorter than one Via1 with its end caps")
     canvas.pin(net, x - half, y1, x + half, y2)

@@ -1,8 +1,8 @@
 """Static master-slave flip-flops: og_msdff_2."""
 
 from layout import template
-from layout.kernel import (Canvas, LayoutError, Strip, contact_count, on_track, row_frame, rules, signal_pin,
-                           snap, whole_sites)
+from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, on_track, pin_half_width, row_frame, rules,
+                           signal_pin, snap, strap_span, whole_sites)
 
 # Device widths in um, as in the schematic
 CLOCK_NMOS = 0.74
@@ -14,7 +14,6 @@ OUTPUT_PMOS = 1.12      # two fingers
 
 ROW_NMOS_BOTTOM = 0.48
 ROW_PMOS_TOP = 3.30
-SIDE_MARGIN = 0.12
 
 # Rows of the clock inverters; pin levels inside their channel
 CLOCK_LINK_Y = 1.47
@@ -39,7 +38,7 @@ def og_msdff_2():
     pad_clear = half_gate + r.gate_space + pad_half
     active_to_contact = r.active_enclosure + half_cont
     pad_offset = snap(pad_half - (stacked_pitch - half_gate - r.gate_space))
-    pin_half = snap((r.via1 + 2 * r.via1_endcap) / 2)
+    pin_half = pin_half_width()
     cap = r.gate_endcap
 
     # clock bars: poly just inside the tap strips, latch rows pulled in to clear them
@@ -53,8 +52,8 @@ def og_msdff_2():
         raise LayoutError("og_msdff_2: latch rows leave the row template")
 
     # channel levels of the latches
-    latch_n_strap = _strap_span(latch_n_bottom, latch_n_top)
-    latch_p_strap = _strap_span(latch_p_bottom, latch_p_top)
+    latch_n_strap = strap_span(latch_n_bottom, latch_n_top)
+    latch_p_strap = strap_span(latch_p_bottom, latch_p_top)
     low_level = snap(max(latch_n_top + r.poly_cont_to_active + half_cont,
                          latch_n_strap[1] + r.m1_space + r.m1_endcap + half_cont))
     cross_bar = snap(low_level + pad_half + r.gate_space)
@@ -169,7 +168,7 @@ def og_msdff_2():
 
     # clkb: CK1 drains to the CK2 gate, contact leaning away from the clkp strap
     clkb_x = clock_n.terminal_x("clkb")[0]
-    clock_straps = (_strap_span(clock_n.bottom, clock_n.top)[0], _strap_span(clock_p.bottom, clock_p.top)[1])
+    clock_straps = (strap_span(clock_n.bottom, clock_n.top)[0], strap_span(clock_p.bottom, clock_p.top)[1])
     strap(clkb_x, *clock_straps)
     k2_contact = snap(clkp_x - half_m1 - r.m1_space - half_m1)
     canvas.box("GatPoly", k2_contact - pad_half, CLOCK_LINK_Y - pad_half, k2 + half_gate, CLOCK_LINK_Y + pad_half)
@@ -248,26 +247,17 @@ def og_msdff_2():
     link(c7 + pad_offset, t_x, high_level)
 
     # Q
-    signal_pin(canvas, "Q", q_x, _strap_span(output_n.bottom, output_n.top)[0],
-               _strap_span(output_p.bottom, output_p.top)[1])
+    signal_pin(canvas, "Q", q_x, strap_span(output_n.bottom, output_n.top)[0],
+               strap_span(output_p.bottom, output_p.top)[1])
 
     # rails
     for strip in (clock_n, latch_n, output_n):
         for x in strip.terminal_x("VSS"):
-            m1(x - half_m1, 0.0, x + half_m1, _strap_span(strip.bottom, strip.top)[1])
+            m1(x - half_m1, 0.0, x + half_m1, strap_span(strip.bottom, strip.top)[1])
     for strip in (clock_p, latch_p, output_p):
         for x in strip.terminal_x("VDD"):
-            m1(x - half_m1, _strap_span(strip.bottom, strip.top)[0], x + half_m1, template.ROW_HEIGHT)
+            m1(x - half_m1, strap_span(strip.bottom, strip.top)[0], x + half_m1, template.ROW_HEIGHT)
     return canvas
-
-
-def _strap_span(bottom, top):
-    """Bottom and top of the Metal1 strap that contact_column draws over an Activ span."""
-    r = rules()
-    count = contact_count(top - bottom, r)
-    span = count * r.cont + (count - 1) * r.cont_space
-    middle = (bottom + top) / 2
-    return snap(middle - span / 2 - r.m1_endcap), snap(middle + span / 2 + r.m1_endcap)
 
 
 GENERATORS = {"og_msdff_2": og_msdff_2}

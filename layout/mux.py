@@ -1,8 +1,8 @@
 """Selects: og_mux2_2."""
 
 from layout import template
-from layout.kernel import (Canvas, LayoutError, Strip, contact_count, nearest_track, poly_contact, row_frame,
-                           rules, signal_pin, snap, whole_sites)
+from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, first_track, nearest_track, pin_half_width,
+                           poly_contact, row_frame, rules, signal_pin, snap, strap_span, whole_sites)
 
 # Device widths in um, as in the schematic. The S inverter and both tri-state stacks share one
 # strip in each row, and at 0.84 and 0.50 um these strips leave just enough channel for the four
@@ -17,7 +17,6 @@ NMOS_BOTTOM = 0.48
 PMOS_TOP = 3.30
 PIN_HEIGHT = 0.36       # the A0 and A1 pins, with room for Metal1 area
 ACTIVE_LEFT = 0.16
-SIDE_MARGIN = 0.12
 
 
 def og_mux2_2():
@@ -86,7 +85,7 @@ def og_mux2_2():
         raise LayoutError("og_mux2_2: the select rows leave no room for four channel levels")
 
     # XB route to the output stage, above the SB contact of the A1 branch and under the VDD straps
-    vdd_strap_bottom = _strap(select_p.bottom, select_p.top)[0]
+    vdd_strap_bottom = strap_span(select_p.bottom, select_p.top)[0]
     xb_level = snap(vdd_strap_bottom - r.m1_space - r.m1_width / 2)
     sel1_sb = snap(xb_level - track_pitch)
     sel1_s = snap(sel1_sb - pad - r.gate_space)
@@ -102,10 +101,10 @@ def og_mux2_2():
     select_p.gate_poly(canvas, 1, p_bottom - cap, band[1])
     canvas.box("GatPoly", c_inv - half_gate, band[0], c_sel0 + half_gate, band[1])
     s_contact = snap(c_inv + shift)
-    _poly_contact_upright(canvas, s_contact, low, (c_inv - half_gate, c_inv - half_gate + pad))
+    poly_contact(canvas, s_contact, low, pad_x=(c_inv - half_gate, c_inv - half_gate + pad), upright=True)
     sb_x = select_n.terminal_x("SB")[0]
-    pin_half = _pin_half()
-    s_pin = _track_right_of(sb_x + r.m1_width / 2 + r.m1_space + pin_half)
+    pin_half = pin_half_width()
+    s_pin = first_track(canvas, "S", sb_x + r.m1_width / 2 + r.m1_space + pin_half)
     landing = r.cont / 2 + r.m1_endcap
     canvas.box("Metal1", s_contact - r.m1_width / 2, low - landing, s_pin, low + landing)
     signal_pin(canvas, "S", s_pin, low - landing, s_level + r.m1_width / 2)
@@ -164,8 +163,8 @@ def og_mux2_2():
 
     # X: both output drains, pin in the channel clear of the inner rail straps
     x_strap = output_n.terminal_x("X")[0]
-    n_strap_top = _strap(output_n.bottom, output_n.top)[1]
-    p_strap_bottom = _strap(output_p.bottom, output_p.top)[0]
+    n_strap_top = strap_span(output_n.bottom, output_n.top)[1]
+    p_strap_bottom = strap_span(output_p.bottom, output_p.top)[0]
     _riser(canvas, x_strap, n_strap_top, p_strap_bottom)
     x_pin = nearest_track(x_strap)
     x_low, x_high = n_strap_top + r.m1_space, p_strap_bottom - r.m1_space
@@ -180,38 +179,6 @@ def og_mux2_2():
         for x in strip.terminal_x("VDD"):
             canvas.box("Metal1", x - r.m1_width / 2, strip.top - 0.2, x + r.m1_width / 2, template.ROW_HEIGHT)
     return canvas
-
-
-def _track_right_of(x):
-    """The first routing track at or right of x."""
-    track = nearest_track(x)
-    return track if track >= x - 1e-9 else snap(track + template.SITE_WIDTH)
-
-
-def _pin_half():
-    r = rules()
-    return snap((r.via1 + 2 * r.via1_endcap) / 2)
-
-
-def _strap(y1, y2):
-    """Bottom and top of the Metal1 strap that contact_column draws over an Activ span."""
-    r = rules()
-    count = contact_count(y2 - y1, r)
-    span = count * r.cont + (count - 1) * r.cont_space
-    start = (y1 + y2) / 2 - span / 2
-    return snap(start - r.m1_endcap), snap(start + span + r.m1_endcap)
-
-
-def _poly_contact_upright(canvas, x, y, pad_x):
-    """Poly contact whose Metal1 end caps run up and down, for a landing hemmed in at its sides."""
-    r = rules()
-    half = r.cont / 2
-    encl = r.poly_enclosure
-    if pad_x[0] > x - half - encl + 1e-9 or pad_x[1] < x + half + encl - 1e-9:
-        raise LayoutError(f"{canvas.name}: poly pad at x={x} does not enclose its contact")
-    canvas.box("GatPoly", pad_x[0], y - half - encl, pad_x[1], y + half + encl)
-    canvas.box("Cont", x - half, y - half, x + half, y + half)
-    canvas.box("Metal1", x - r.m1_width / 2, y - half - r.m1_endcap, x + r.m1_width / 2, y + half + r.m1_endcap)
 
 
 def _riser(canvas, x, y1, y2):

@@ -3,8 +3,8 @@
 import math
 
 from layout import kit, template
-from layout.kernel import (Canvas, LayoutError, Strip, contact_column, on_track, poly_contact, row_frame, rules,
-                           signal_pin, snap, whole_sites)
+from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, contact_column, first_track, on_track,
+                           pin_half_width, poly_contact, row_frame, rules, signal_pin, snap, whole_sites)
 
 # Device widths in um, as in the schematic
 ENABLE_INVERTER_PMOS = 0.64     # TE_B to TE
@@ -17,7 +17,6 @@ STACK_FINGERS = 4
 
 NMOS_BOTTOM = 0.48
 PMOS_TOP = 3.30
-EDGE_CLEARANCE = 0.12
 
 # Inner-node straps under the enable fingers, inset from the channel edge of each row
 PULL_UP_STRAP_INSET = 0.08
@@ -38,7 +37,7 @@ def og_tbuf_4():
     end = r.contacted_end + half_gate
 
     # enable inverter on the left, TE on its outer side
-    c_enable = snap(EDGE_CLEARANCE + end)
+    c_enable = snap(SIDE_MARGIN + end)
     enable_p = Strip("p", PMOS_TOP - ENABLE_INVERTER_PMOS, PMOS_TOP, [
         ("t", "TE", True), ("g", "TE_B", c_enable), ("t", "VDD", True)])
     enable_n = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + ENABLE_INVERTER_NMOS, [
@@ -60,21 +59,21 @@ def og_tbuf_4():
         ("t", "VSS", True), ("g", "A", c_data), ("t", "AN", True)])
     data_p.draw(canvas)
     data_n.draw(canvas)
-    width = whole_sites(data_p.right + EDGE_CLEARANCE)
+    width = whole_sites(data_p.right + SIDE_MARGIN)
     row_frame(canvas, width)
 
     cap = r.gate_endcap
     low = NMOS_BOTTOM - cap
     route_y = sum(ROUTE_LEVEL) / 2
     pad = r.cont / 2 + r.poly_enclosure
-    pin_half = snap((r.via1 + 2 * r.via1_endcap) / 2)
+    pin_half = pin_half_width()
 
     # TE_B: inverter gate, the pull-up enable bar and the pin on that bar
     enable_p.gate_poly(canvas, 0, low, enable_p.top + cap)
     enable_bar = stack["enable_p_bar"]
     canvas.box("GatPoly", c_enable - half_gate, enable_bar[0], stack["enable_x"][0], enable_bar[1])
     te_x = enable_p.terminal_x("TE")[0]
-    te_b_pin = _track_between(canvas, "TE_B", te_x + half_wire + r.m1_space + pin_half,
+    te_b_pin = first_track(canvas, "TE_B", te_x + half_wire + r.m1_space + pin_half,
                               first - half_wire - _corner_clearance(PIN_LEVEL[1], stack["pull_up_strap"][0])
                               - pin_half)
     poly_contact(canvas, te_b_pin, PIN_CONTACT_Y, pad_x=(te_b_pin - pad, te_b_pin + pad))
@@ -97,7 +96,7 @@ def og_tbuf_4():
 
     # A: pin left of the inverter gate, above the AN run
     data_p.gate_poly(canvas, 0, low, data_p.top + cap)
-    a_pin = _track_between(canvas, "A", stack["data_x"][-1] + half_gate + r.gate_space + pad,
+    a_pin = first_track(canvas, "A", stack["data_x"][-1] + half_gate + r.gate_space + pad,
                            an_x - half_wire - r.m1_space - pin_half)
     poly_contact(canvas, a_pin, PIN_CONTACT_Y, pad_x=(a_pin - pad, c_data + half_gate))
     signal_pin(canvas, "A", a_pin, *PIN_LEVEL)
@@ -228,15 +227,6 @@ def _corner_clearance(top, bottom):
     space = rules().m1_space
     gap = bottom - top
     return 0.0 if gap >= space else math.sqrt(space ** 2 - gap ** 2)
-
-
-def _track_between(canvas, net, low, high):
-    """The routing track nearest to low among those from low to high."""
-    pitch = template.SITE_WIDTH
-    x = snap(math.ceil(low / pitch - 1e-6) * pitch)
-    if x > high + 1e-9:
-        raise LayoutError(f"{canvas.name}: no routing track for pin {net} between x={low:.3f} and x={high:.3f}")
-    return x
 
 
 GENERATORS = {"og_tbuf_4": og_tbuf_4}

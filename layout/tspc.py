@@ -1,7 +1,7 @@
 """TSPC flip-flops: og_tspc_dff_2."""
 
 from layout import template
-from layout.kernel import (Canvas, LayoutError, Strip, nearest_track, on_track, poly_contact, row_frame,
+from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, nearest_track, on_track, poly_contact, row_frame,
                            rules, signal_pin, snap, whole_sites)
 
 # Device widths in um, as in the schematic
@@ -61,7 +61,7 @@ def og_tspc_dff_2():
     q_contact = snap(q_contact + shift)
     c_out2 = snap(c_out1 + contacted_pitch)
     out_right = c_out2 + end
-    width = whole_sites(out_right + 0.12)
+    width = whole_sites(out_right + SIDE_MARGIN)
 
     n_top = snap(NMOS_BOTTOM + STAGE12_NMOS)
     row_frame(canvas, width)

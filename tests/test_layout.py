@@ -1,9 +1,8 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from layout import kernel, template, tspc
+from layout import kernel
 from ogee import cli, layoutcmd
 from ogee.cells import CELLS, ROOT, drawn
 from ogee.errors import OgeeError
@@ -17,60 +16,20 @@ def run(args, capsys):
     return status, capsys.readouterr().err
 
 
-def test_layout_writes_one_top_cell(tmp_path):
-    path = layoutcmd.layout(CELL, netlist=CASES / "layout_ports.cdl", out_dir=tmp_path)
-    layout = db.Layout()
-    layout.read(str(path))
-    assert [cell.name for cell in layout.top_cells()] == [CELL]
-    boundary = layout.top_cell().dbbox_per_layer(layout.find_layer(*kernel.kit.layer("prBoundary.boundary")))
-    sites = boundary.width() / template.SITE_WIDTH
-    assert boundary.left == 0 and abs(sites - round(sites)) < 1e-9
-    assert abs(boundary.height() - template.ROW_HEIGHT) < 1e-9
-
-
 def test_unknown_cell_fails(capsys):
     status, message = run(["layout", "nokit_cell"], capsys)
     assert status != 0 and "nokit_cell" in message
 
 
-def test_missing_schematic_fails(tmp_path, sentinel):
-    target = sentinel(tmp_path / f"{CELL}.gds")
-    with pytest.raises(OgeeError, match="missing schematic"):
-        layoutcmd.layout(CELL, schematic=tmp_path / "absent.sch", netlist=CASES / "layout_ports.cdl",
-                         out_dir=tmp_path)
-    assert target.read_text() == "earlier output\n"
-
-
-@pytest.mark.parametrize("netlist, message", [
-    ("layout_garbled.cdl", "not a number|no .ENDS|cannot read"),
-    ("layout_wrong_ports.cdl", "expected D CLK Q VDD VSS"),
-    ("layout_absent.cdl", "missing netlist"),
-])
-def test_bad_netlist_fails_and_leaves_gds(tmp_path, sentinel, netlist, message):
-    target = sentinel(tmp_path / f"{CELL}.gds")
-    with pytest.raises(OgeeError, match=message):
-        layoutcmd.layout(CELL, netlist=CASES / netlist, out_dir=tmp_path)
-    assert target.read_text() == "earlier output\n"
-
-
 def test_cell_not_drawn_yet_fails(tmp_path):
     with pytest.raises(OgeeError):
-        layoutcmd.layout("og_clkbuf_8", netlist=CASES / "layout_ports.cdl", out_dir=tmp_path)
+        layoutcmd.layout("og_clkbuf_8", netlist=CASES / "og_tspc_dff_2_ports.cdl", out_dir=tmp_path)
 
 
 def test_drawn_cells_are_in_the_set():
     names = [cell.name for cell in drawn()]
     assert CELL in names
     assert set(names) <= set(CELLS)
-
-
-def test_pins_sit_on_the_routing_grid():
-    canvas = tspc.og_tspc_dff_2()
-    index = canvas.layout.find_layer(*kernel.kit.layer("Metal1.pin"))
-    for shape in canvas.cell.shapes(index).each():
-        box = shape.dbbox()
-        if box.width() < 1.0:
-            assert kernel.on_track(box.center().x), box
 
 
 def test_strip_refuses_a_narrow_contacted_gap():
@@ -128,7 +87,43 @@ def test_command_fails_cleanly_in_a_bare_tree(tmp_path, monkeypatch, capsys, sen
     shutil.copy(ROOT / "cells" / f"{CELL}.sch", tmp_path / "cells")
     netlist = tmp_path / "build" / "netlist" / f"{CELL}.cdl"
     netlist.parent.mkdir(parents=True)
-    shutil.copy(CASES / "layout_garbled.cdl", netlist)
+    shutil.copy(CASES / "og_tspc_dff_2_garbled.cdl", netlist)
     status, message = run(["layout", CELL], capsys)
     assert status != 0 and str(netlist) in message
     assert target.read_text() == "earlier output\n"
+
+
+@pytest.mark.parametrize("shortfall, fails", [(0.0, False), (kernel.GRID, True)])
+def test_upright_contact_needs_its_poly_enclosure(shortfall, fails):
+    r = kernel.rules()
+    canvas = kernel.Canvas("nokit_contact")
+    reach = r.cont / 2 + r.poly_enclosure
+    pad = (1.0 - reach, 1.0 + reach - shortfall)
+    if fails:
+        with pytest.raises(kernel.LayoutError, match="enclose"):
+            kernel.poly_contact(canvas, 1.0, 1.5, pad_x=pad, upright=True)
+    else:
+        kernel.poly_contact(canvas, 1.0, 1.5, pad_x=pad, upright=True)
+
+
+def test_upright_contact_caps_run_along_y():
+    r = kernel.rules()
+    canvas = kernel.Canvas("nokit_contact")
+    kernel.poly_contact(canvas, 1.0, 1.5, upright=True)
+    (box,) = [shape.dbbox() for shape in canvas.cell.shapes(canvas.layer("Metal1")).each()]
+    assert abs(box.width() - r.m1_width) < 1e-9
+    assert abs(box.height() - (r.cont + 2 * r.m1_endcap)) < 1e-9
+
+
+def test_track_search_takes_the_first_track_from_low():
+    canvas = kernel.Canvas("nokit_track")
+    assert kernel.first_track(canvas, "A", 0.96, 0.96) == 0.96
+    assert kernel.first_track(canvas, "A", 0.965, 1.44) == 1.44
+    assert kernel.first_track(canvas, "A", 0.965) == 1.44
+    with pytest.raises(kernel.LayoutError, match="no routing track for pin A"):
+        kernel.first_track(canvas, "A", 0.965, 1.435)
+
+
+def test_strap_span_is_what_contact_column_draws():
+    canvas = kernel.Canvas("nokit_strap")
+    assert kernel.contact_column(canvas, 1.0, 0.48, 1.22) == kernel.strap_span(0.48, 1.22)

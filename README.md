@@ -4,11 +4,15 @@ ogee-prescale is a small standard-cell library for the core rows of the IHP SG13
 
 ## Status
 
-| cell | function | width (sites) | drawn |
-|---|---|---|---|
-| og_tspc_dff_2 | TSPC positive-edge D flop, 11 transistors | 13 | yes |
-| og_msdff_2, og_mux2_2, og_tbuf_4 | static flop, 2:1 select, tri-state buffer | | not yet |
-| og_tspc_dff_4, og_tspc_dffr_2, og_tspc_and2dff_2, og_muxi2_2, og_mux2_4, og_mux4_2, og_tinv_2, og_clkbuf_8 | the rest of the set | | not yet |
+| cell | function | width (sites) | transistors (fingers) | nearest kit cell | its width | its transistors | drawn |
+|---|---|---|---|---|---|---|---|
+| og_tspc_dff_2 | TSPC positive-edge D flop | 13 | 11 (13) | sg13g2_dfrbpq_2 | 28 | 32 (34) | yes |
+| og_msdff_2 | static master-slave D flop | 19 | 22 (24) | sg13g2_dfrbpq_2 | 28 | 32 (34) | yes |
+| og_mux2_2 | 2:1 select, X = S ? A1 : A0 | 10 | 12 (14) | sg13g2_mux2_2 | 11 | 12 (14) | yes |
+| og_tbuf_4 | tri-state buffer, Z = A while TE_B is low | 14 | 8 (20) | sg13g2_ebufn_4 | 15 | 8 (20) | yes |
+| og_tspc_dff_4, og_tspc_dffr_2, og_tspc_and2dff_2, og_muxi2_2, og_mux2_4, og_mux4_2, og_tinv_2, og_clkbuf_8 | the rest of the set | | | | | | not yet |
+
+The kit has no flop without reset, so sg13g2_dfrbpq_2 is the reference for both flops. og_msdff_2 passes data through transmission gates, as in the CMOS master-slave D flip-flop of the Sequential MOS Logic Circuits lecture notes (figure 8.32), but each latch closes its loop through a clocked inverter rather than through an inverter and a second transmission gate. The function and the transistor count are the same, and the clocked inverter saves a wired node in each latch. Every drawn cell uses Metal1 only, so Metal2 stays free for the router.
 
 Everything not built yet, and every figure not met yet, is listed in `signoff/pending`, which `make test` prints.
 

@@ -1,7 +1,7 @@
 """Static master-slave flip-flops: og_msdff_2."""
 
 from layout import template
-from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, on_track, pin_half_width, row_frame, rules,
+from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, first_track, pin_half_width, row_frame, rules,
                            signal_pin, snap, strap_span, whole_sites)
 
 # Device widths in um, as in the schematic
@@ -66,7 +66,7 @@ def og_msdff_2():
     x0 = SIDE_MARGIN + active_to_contact
     pin_low = half_m1 + r.m1_space + pin_half
     pin_high = 2 * contacted_pitch - pin_low
-    clk_pin = snap(-(-round((x0 + pin_low) * 1000) // round(template.SITE_WIDTH * 1000)) * template.SITE_WIDTH)
+    clk_pin = first_track(canvas, "CLK", x0 + pin_low)
     x0 = snap(max(x0, clk_pin - pin_high))
     k1 = snap(x0 + gate_to_contact)
     k2 = snap(k1 + contacted_pitch)
@@ -94,9 +94,7 @@ def og_msdff_2():
     latch_right = snap(t_x + active_to_contact)
 
     # output inverter, Q on the routing grid
-    q_x = snap(latch_right + r.active_space + active_to_contact + contacted_pitch)
-    if not on_track(q_x):
-        q_x = snap((q_x // template.SITE_WIDTH + 1) * template.SITE_WIDTH)
+    q_x = first_track(canvas, "Q", latch_right + r.active_space + active_to_contact + contacted_pitch)
     g1, g2 = snap(q_x - gate_to_contact), snap(q_x + gate_to_contact)
     out_right = snap(g2 + gate_to_contact + active_to_contact)
     width = whole_sites(out_right + SIDE_MARGIN)

@@ -12,6 +12,10 @@ GRID = 0.005
 # Inner shapes keep this far from the cell's sides, so that any neighbour abuts cleanly in any flip
 SIDE_MARGIN = 0.12
 
+# Lowest N active and highest P active; nearer the tap strips pSD.j and pSD.i fail
+NMOS_BOTTOM = 0.48
+PMOS_TOP = 3.30
+
 
 class LayoutError(RuntimeError):
     pass
@@ -285,6 +289,31 @@ def row_frame(canvas, width):
         x = snap(x + t.TAP_CONTACT_PITCH)
     canvas.pin("VSS", 0, t.VSS_RAIL[0], width, t.VSS_RAIL[1])
     canvas.pin("VDD", 0, t.VDD_RAIL[0], width, t.VDD_RAIL[1])
+
+
+def rail_straps(canvas, strips):
+    """Metal1 from each VSS contact column of the N strips down to the rail, and from each VDD column up."""
+    half = rules().m1_width / 2
+    for strip in strips:
+        if strip.kind == "n":
+            for x in strip.terminal_x("VSS"):
+                canvas.box("Metal1", x - half, 0.0, x + half, strip.bottom + 0.2)
+        else:
+            for x in strip.terminal_x("VDD"):
+                canvas.box("Metal1", x - half, strip.top - 0.2, x + half, template.ROW_HEIGHT)
+
+
+def output_inverter(canvas, gates, gate_net, out_net, n_width, p_width):
+    """Two-finger output inverter, one strip a row, drains shared in the middle; returns the N and P strips."""
+    strips = []
+    for kind, bottom, top, rail in (("n", NMOS_BOTTOM, snap(NMOS_BOTTOM + n_width), "VSS"),
+                                    ("p", snap(PMOS_TOP - p_width), PMOS_TOP, "VDD")):
+        strip = Strip(kind, bottom, top, [
+            ("t", rail, True), ("g", gate_net, gates[0]), ("t", out_net, True), ("g", gate_net, gates[1]),
+            ("t", rail, True)])
+        strip.draw(canvas)
+        strips.append(strip)
+    return strips
 
 
 def on_track(x):

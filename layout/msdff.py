@@ -1,8 +1,9 @@
 """Static master-slave flip-flops: og_msdff_2."""
 
 from layout import template
-from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, first_track, pin_half_width, row_frame, rules,
-                           signal_pin, snap, strap_span, whole_sites)
+from layout.kernel import (NMOS_BOTTOM, PMOS_TOP, SIDE_MARGIN, Canvas, LayoutError, Strip, first_track,
+                           output_inverter, pin_half_width, poly_contact, rail_straps, row_frame, rules, signal_pin,
+                           snap, strap_span, whole_sites)
 
 # Device widths in um, as in the schematic
 CLOCK_NMOS = 0.74
@@ -12,8 +13,6 @@ LATCH_PMOS = 0.70
 OUTPUT_NMOS = 0.74      # two fingers
 OUTPUT_PMOS = 1.12      # two fingers
 
-ROW_NMOS_BOTTOM = 0.48
-ROW_PMOS_TOP = 3.30
 
 # Rows of the clock inverters; pin levels inside their channel
 CLOCK_LINK_Y = 1.47
@@ -48,7 +47,7 @@ def og_msdff_2():
     latch_p_top = snap(high_bar[0] - r.gate_space - cap)
     latch_n_top = snap(latch_n_bottom + LATCH_NMOS)
     latch_p_bottom = snap(latch_p_top - LATCH_PMOS)
-    if latch_n_bottom < ROW_NMOS_BOTTOM or latch_p_top > ROW_PMOS_TOP:
+    if latch_n_bottom < NMOS_BOTTOM or latch_p_top > PMOS_TOP:
         raise LayoutError("og_msdff_2: latch rows leave the row template")
 
     # channel levels of the latches
@@ -101,10 +100,10 @@ def og_msdff_2():
     row_frame(canvas, width)
 
     # devices
-    clock_n = Strip("n", ROW_NMOS_BOTTOM, snap(ROW_NMOS_BOTTOM + CLOCK_NMOS), [
+    clock_n = Strip("n", NMOS_BOTTOM, snap(NMOS_BOTTOM + CLOCK_NMOS), [
         ("t", "clkb", True), ("g", "CLK", k1), ("t", "VSS", True), ("g", "clkb", k2), ("t", "clkp", True)])
     clock_n.draw(canvas)
-    clock_p = Strip("p", snap(ROW_PMOS_TOP - CLOCK_PMOS), ROW_PMOS_TOP, [
+    clock_p = Strip("p", snap(PMOS_TOP - CLOCK_PMOS), PMOS_TOP, [
         ("t", "clkb", True), ("g", "CLK", k1), ("t", "VDD", True), ("g", "clkb", k2), ("t", "clkp", True)])
     clock_p.draw(canvas)
 
@@ -120,28 +119,13 @@ def og_msdff_2():
     latch_p = Strip("p", latch_p_bottom, latch_p_top, latch_items("VDD", ("x1", "x2")))
     latch_p.draw(canvas, left_contact=d_x)
 
-    output_n = Strip("n", ROW_NMOS_BOTTOM, snap(ROW_NMOS_BOTTOM + OUTPUT_NMOS), [
-        ("t", "VSS", True), ("g", "s", g1), ("t", "Q", True), ("g", "s", g2), ("t", "VSS", True)])
-    output_n.draw(canvas)
-    output_p = Strip("p", snap(ROW_PMOS_TOP - OUTPUT_PMOS), ROW_PMOS_TOP, [
-        ("t", "VDD", True), ("g", "s", g1), ("t", "Q", True), ("g", "s", g2), ("t", "VDD", True)])
-    output_p.draw(canvas)
+    output_n, output_p = output_inverter(canvas, (g1, g2), "s", "Q", OUTPUT_NMOS, OUTPUT_PMOS)
 
     def column(x, y1, y2):
         canvas.box("GatPoly", x - half_gate, y1, x + half_gate, y2)
 
-    def poly_pad(x, y, lean=0.0):
-        canvas.box("GatPoly", x + lean - pad_half, y - pad_half, x + lean + pad_half, y + pad_half)
-        canvas.box("Cont", x + lean - half_cont, y - half_cont, x + lean + half_cont, y + half_cont)
-
     def m1(x1, y1, x2, y2):
         canvas.box("Metal1", x1, y1, x2, y2)
-
-    def landing(x, y, along="y"):
-        if along == "y":
-            m1(x - half_m1, y - half_cont - r.m1_endcap, x + half_m1, y + half_cont + r.m1_endcap)
-        else:
-            m1(x - half_cont - r.m1_endcap, y - half_cont, x + half_cont + r.m1_endcap, y + half_cont)
 
     def strap(x, y1, y2):
         m1(x - half_m1, y1, x + half_m1, y2)
@@ -154,13 +138,12 @@ def og_msdff_2():
     canvas.box("GatPoly", drop_x - half_gate, high_bar[0], c6 + half_gate, high_bar[1])
 
     # CLK and clkb gates of the clock inverters
-    column(k1, ROW_NMOS_BOTTOM - cap, ROW_PMOS_TOP + cap)
-    column(k2, low_bar[0], ROW_PMOS_TOP + cap)
+    column(k1, NMOS_BOTTOM - cap, PMOS_TOP + cap)
+    column(k2, low_bar[0], PMOS_TOP + cap)
     clock_contact = snap(clock_n.terminal_x("clkb")[0] + line_pitch)
     canvas.box("GatPoly", k1 - half_gate, CLOCK_CONTACT_Y - pad_half,
                clock_contact + pad_half, CLOCK_CONTACT_Y + pad_half)
-    poly_pad(clock_contact, CLOCK_CONTACT_Y)
-    landing(clock_contact, CLOCK_CONTACT_Y)
+    poly_contact(canvas, clock_contact, CLOCK_CONTACT_Y, upright=True)
     m1(clock_contact - half_m1, CLOCK_PIN[0], clk_pin, CLOCK_PIN[1])
     signal_pin(canvas, "CLK", clk_pin, *CLOCK_PIN)
 
@@ -170,15 +153,13 @@ def og_msdff_2():
     strap(clkb_x, *clock_straps)
     k2_contact = snap(clkp_x - half_m1 - r.m1_space - half_m1)
     canvas.box("GatPoly", k2_contact - pad_half, CLOCK_LINK_Y - pad_half, k2 + half_gate, CLOCK_LINK_Y + pad_half)
-    poly_pad(k2_contact, CLOCK_LINK_Y)
-    landing(k2_contact, CLOCK_LINK_Y)
+    poly_contact(canvas, k2_contact, CLOCK_LINK_Y, upright=True)
     link(clkb_x, k2_contact, CLOCK_LINK_Y)
 
     # clkp: CK2 drains, and the upper bar dropped between the P actives
     strap(clkp_x, *clock_straps)
     column(drop_x, CLKP_DROP_Y, high_bar[1])
-    poly_pad(drop_x, CLKP_DROP_Y)
-    landing(drop_x, CLKP_DROP_Y, along="x")
+    poly_contact(canvas, drop_x, CLKP_DROP_Y)
     link(clkp_x, drop_x, CLKP_DROP_Y)
 
     # D: both TG1 sources, pin beside the strap
@@ -194,8 +175,8 @@ def og_msdff_2():
     canvas.box("GatPoly", c1 - half_gate, cross_bar, c2 + half_gate, cross_bar + r.gate_length)
     column(c2, cross_bar, latch_p_top + cap)
     column(c1, high_level - pad_half, high_bar[1])
-    poly_pad(c1, high_level)
-    poly_pad(master_jump, low_level)
+    poly_contact(canvas, c1, high_level, upright=True)
+    poly_contact(canvas, master_jump, low_level, upright=True)
     canvas.box("GatPoly", master_jump, low_level - half_gate, c2 + half_gate, low_level + half_gate)
     column(c2, latch_n_bottom - cap, low_level + half_gate)
     m1(c1 - half_m1, high_level - half_cont - r.m1_endcap, master_jump + half_m1, high_level + half_cont + r.m1_endcap)
@@ -206,8 +187,8 @@ def og_msdff_2():
     canvas.box("GatPoly", c5 - half_gate, cross_bar, c6 + half_gate, cross_bar + r.gate_length)
     column(c5, cross_bar, latch_p_top + cap)
     column(c5, latch_n_bottom - cap, low_level)
-    poly_pad(c5, low_level)
-    poly_pad(slave_jump, high_level)
+    poly_contact(canvas, c5, low_level, upright=True)
+    poly_contact(canvas, slave_jump, high_level, upright=True)
     canvas.box("GatPoly", slave_jump, high_level - half_gate, c6 + half_gate, high_level + half_gate)
     column(c6, high_level - half_gate, high_bar[1])
     m1(c5 - half_m1, low_level - half_cont - r.m1_endcap, slave_jump + half_m1, low_level + half_cont + r.m1_endcap)
@@ -219,42 +200,32 @@ def og_msdff_2():
 
     # a: TG1 and FBm drains to the INV1 gate
     strap(a_x, latch_n_strap[0], latch_p_strap[1])
-    poly_pad(c4, low_level, lean=-pad_offset)
-    landing(c4 - pad_offset, low_level)
+    poly_contact(canvas, c4 - pad_offset, low_level, upright=True)
     link(a_x, c4 - pad_offset, low_level)
 
     # b: INV1 drains and TG3 input to the FBm data gate
     strap(b_x, latch_n_strap[0], latch_p_strap[1])
-    poly_pad(c3, high_level, lean=pad_offset)
-    landing(c3 + pad_offset, high_level, along="x")
+    poly_contact(canvas, c3 + pad_offset, high_level)
     link(c3 + pad_offset, b_x, high_level)
 
     # s: TG3 and FBs drains to the INV3 gate, then on in poly to the output gates
     strap(s_x, latch_n_strap[0], latch_p_strap[1])
-    poly_pad(c8, low_level, lean=-pad_offset)
-    landing(c8 - pad_offset, low_level)
+    poly_contact(canvas, c8 - pad_offset, low_level, upright=True)
     link(s_x, c8 - pad_offset, low_level)
     canvas.box("GatPoly", c8 - half_gate, S_BAR_Y, g2 + half_gate, S_BAR_Y + r.gate_length)
     for x in (g1, g2):
-        column(x, ROW_NMOS_BOTTOM - cap, ROW_PMOS_TOP + cap)
+        column(x, NMOS_BOTTOM - cap, PMOS_TOP + cap)
 
     # t: INV3 drains to the FBs data gate
     strap(t_x, latch_n_strap[0], latch_p_strap[1])
-    poly_pad(c7, high_level, lean=pad_offset)
-    landing(c7 + pad_offset, high_level, along="x")
+    poly_contact(canvas, c7 + pad_offset, high_level)
     link(c7 + pad_offset, t_x, high_level)
 
     # Q
     signal_pin(canvas, "Q", q_x, strap_span(output_n.bottom, output_n.top)[0],
                strap_span(output_p.bottom, output_p.top)[1])
 
-    # rails
-    for strip in (clock_n, latch_n, output_n):
-        for x in strip.terminal_x("VSS"):
-            m1(x - half_m1, 0.0, x + half_m1, strap_span(strip.bottom, strip.top)[1])
-    for strip in (clock_p, latch_p, output_p):
-        for x in strip.terminal_x("VDD"):
-            m1(x - half_m1, strap_span(strip.bottom, strip.top)[0], x + half_m1, template.ROW_HEIGHT)
+    rail_straps(canvas, (clock_n, latch_n, output_n, clock_p, latch_p, output_p))
     return canvas
 
 

@@ -1,8 +1,9 @@
 """Selects: og_mux2_2."""
 
 from layout import template
-from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, first_track, nearest_track, pin_half_width,
-                           poly_contact, row_frame, rules, signal_pin, snap, strap_span, whole_sites)
+from layout.kernel import (NMOS_BOTTOM, PMOS_TOP, SIDE_MARGIN, Canvas, LayoutError, Strip, first_track, nearest_track,
+                           output_inverter, pin_half_width, poly_contact, rail_straps, row_frame, rules, signal_pin,
+                           snap, strap_span, whole_sites)
 
 # Device widths in um, as in the schematic. The S inverter and both tri-state stacks share one
 # strip in each row, and at 0.84 and 0.50 um these strips leave just enough channel for the four
@@ -13,8 +14,6 @@ SELECT_NMOS = 0.50
 OUTPUT_PMOS = 1.12      # two fingers, as sg13g2_inv_2
 OUTPUT_NMOS = 0.74      # two fingers
 
-NMOS_BOTTOM = 0.48
-PMOS_TOP = 3.30
 PIN_HEIGHT = 0.36       # the A0 and A1 pins, with room for Metal1 area
 ACTIVE_LEFT = 0.16
 
@@ -69,12 +68,7 @@ def og_mux2_2():
         ("t", "p1", False), ("g", "SB", c_sel1),
         ("t", "VDD", True)])
     select_p.draw(canvas)
-    output_n = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + OUTPUT_NMOS, [
-        ("t", "VSS", True), ("g", "XB", c_out1), ("t", "X", True), ("g", "XB", c_out2), ("t", "VSS", True)])
-    output_n.draw(canvas)
-    output_p = Strip("p", PMOS_TOP - OUTPUT_PMOS, PMOS_TOP, [
-        ("t", "VDD", True), ("g", "XB", c_out1), ("t", "X", True), ("g", "XB", c_out2), ("t", "VDD", True)])
-    output_p.draw(canvas)
+    output_n, output_p = output_inverter(canvas, (c_out1, c_out2), "XB", "X", OUTPUT_NMOS, OUTPUT_PMOS)
 
     # Metal1 levels in the channel, bottom up: A1 and the lower XB contact, S, SB, A0 and the upper XB contact
     low = snap(n_top + r.poly_cont_to_active + r.cont / 2)
@@ -171,13 +165,7 @@ def og_mux2_2():
     signal_pin(canvas, "X", x_pin, x_low, x_high)
     canvas.box("Metal1", min(x_pin, x_strap), x_low, max(x_pin, x_strap), x_high)
 
-    # rails
-    for strip in (select_n, output_n):
-        for x in strip.terminal_x("VSS"):
-            canvas.box("Metal1", x - r.m1_width / 2, 0.0, x + r.m1_width / 2, strip.bottom + 0.2)
-    for strip in (select_p, output_p):
-        for x in strip.terminal_x("VDD"):
-            canvas.box("Metal1", x - r.m1_width / 2, strip.top - 0.2, x + r.m1_width / 2, template.ROW_HEIGHT)
+    rail_straps(canvas, (select_n, output_n, select_p, output_p))
     return canvas
 
 

@@ -3,8 +3,9 @@
 import math
 
 from layout import kit, template
-from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, contact_column, first_track, on_track,
-                           pin_half_width, poly_contact, row_frame, rules, signal_pin, snap, whole_sites)
+from layout.kernel import (NMOS_BOTTOM, PMOS_TOP, SIDE_MARGIN, Canvas, LayoutError, Strip, contact_column, first_track,
+                           on_track, pin_half_width, poly_contact, rail_straps, row_frame, rules, signal_pin, snap,
+                           whole_sites)
 
 # Device widths in um, as in the schematic
 ENABLE_INVERTER_PMOS = 0.64     # TE_B to TE
@@ -15,8 +16,6 @@ STACK_PMOS = 4.48               # each of the two series devices, all fingers
 STACK_NMOS = 2.96
 STACK_FINGERS = 4
 
-NMOS_BOTTOM = 0.48
-PMOS_TOP = 3.30
 
 # Inner-node straps under the enable fingers, inset from the channel edge of each row
 PULL_UP_STRAP_INSET = 0.08
@@ -101,13 +100,7 @@ def og_tbuf_4():
     poly_contact(canvas, a_pin, PIN_CONTACT_Y, pad_x=(a_pin - pad, c_data + half_gate))
     signal_pin(canvas, "A", a_pin, *PIN_LEVEL)
 
-    # rails
-    for strip in (enable_n, data_n):
-        for x in strip.terminal_x("VSS"):
-            canvas.box("Metal1", x - half_wire, 0.0, x + half_wire, strip.bottom + 0.2)
-    for strip in (enable_p, data_p):
-        for x in strip.terminal_x("VDD"):
-            canvas.box("Metal1", x - half_wire, strip.top - 0.2, x + half_wire, template.ROW_HEIGHT)
+    rail_straps(canvas, (enable_n, data_n, enable_p, data_p))
     return canvas
 
 

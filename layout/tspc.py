@@ -1,8 +1,8 @@
 """TSPC flip-flops: og_tspc_dff_2."""
 
 from layout import template
-from layout.kernel import (SIDE_MARGIN, Canvas, LayoutError, Strip, nearest_track, on_track, poly_contact, row_frame,
-                           rules, signal_pin, snap, whole_sites)
+from layout.kernel import (NMOS_BOTTOM, PMOS_TOP, SIDE_MARGIN, Canvas, LayoutError, Strip, nearest_track, on_track,
+                           output_inverter, poly_contact, rail_straps, row_frame, rules, signal_pin, snap, whole_sites)
 
 # Device widths in um, as in the schematic
 STAGE1_PMOS = 0.84      # D and CLK in series
@@ -15,9 +15,6 @@ OUTPUT_PMOS = 1.12      # two fingers
 
 # Stage-2 clocked NMOS channel length
 STAGE2_CLOCK_LENGTH = 0.13
-
-NMOS_BOTTOM = 0.48
-PMOS_TOP = 3.30
 
 # Middle channel between the N and P rows: Metal1 levels and the clock poly bar
 X_LEVEL = (1.30, 1.46)          # X route and the contact on the stage-2 X gate
@@ -85,12 +82,7 @@ def og_tspc_dff_2():
     stage3_n = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + STAGE3_NMOS, [
         ("t", "VSS", True), ("g", "CLK", c_clk3), ("t", "n3", False), ("g", "Y", c_y), ("t", "QN", True)])
     stage3_n.draw(canvas, right_contact=qn_contact)
-    output_n = Strip("n", NMOS_BOTTOM, NMOS_BOTTOM + OUTPUT_NMOS, [
-        ("t", "VSS", True), ("g", "QN", c_out1), ("t", "Q", True), ("g", "QN", c_out2), ("t", "VSS", True)])
-    output_n.draw(canvas)
-    output_p = Strip("p", PMOS_TOP - OUTPUT_PMOS, PMOS_TOP, [
-        ("t", "VDD", True), ("g", "QN", c_out1), ("t", "Q", True), ("g", "QN", c_out2), ("t", "VDD", True)])
-    output_p.draw(canvas)
+    output_n, output_p = output_inverter(canvas, (c_out1, c_out2), "QN", "Q", OUTPUT_NMOS, OUTPUT_PMOS)
 
     cap = r.gate_endcap
     low = NMOS_BOTTOM - cap
@@ -149,13 +141,7 @@ def og_tspc_dff_2():
     # Q: the shared output drains are the pin
     signal_pin(canvas, "Q", q_contact, NMOS_BOTTOM + 0.07, PMOS_TOP - 0.07)
 
-    # rails
-    for strip in (evaluate_n, stage3_n, output_n):
-        for x in strip.terminal_x("VSS"):
-            canvas.box("Metal1", x - 0.08, 0.0, x + 0.08, strip.bottom + 0.2)
-    for strip in (input_p, precharge, stage3_p, output_p):
-        for x in strip.terminal_x("VDD"):
-            canvas.box("Metal1", x - 0.08, strip.top - 0.2, x + 0.08, template.ROW_HEIGHT)
+    rail_straps(canvas, (evaluate_n, stage3_n, output_n, input_p, precharge, stage3_p, output_p))
     return canvas
 
 

@@ -5,23 +5,17 @@ from layout import kernel, msdff
 CELL = "og_msdff_2"
 
 
-def test_latch_channel_at_its_limit_is_drawn(monkeypatch):
-    monkeypatch.setattr(msdff, "LATCH_PMOS", 0.70)
-    assert msdff.og_msdff_2().name == CELL
-
-
-def test_latch_channel_just_past_its_limit_fails(monkeypatch):
-    monkeypatch.setattr(msdff, "LATCH_PMOS", 0.705)
-    with pytest.raises(kernel.LayoutError, match="channel"):
-        msdff.og_msdff_2()
-
-
-def test_latch_rows_at_the_template_edge_are_drawn(monkeypatch):
-    monkeypatch.setattr(msdff, "ROW_NMOS_BOTTOM", 0.71)
-    assert msdff.og_msdff_2().name == CELL
-
-
-def test_latch_rows_just_past_the_template_edge_fail(monkeypatch):
-    monkeypatch.setattr(msdff, "ROW_NMOS_BOTTOM", 0.715)
-    with pytest.raises(kernel.LayoutError, match="row template"):
-        msdff.og_msdff_2()
+# each limit, and one grid step past it
+@pytest.mark.parametrize("name, value, message", [
+    ("LATCH_PMOS", 0.70, None),
+    ("LATCH_PMOS", 0.705, "channel"),
+    ("NMOS_BOTTOM", 0.71, None),
+    ("NMOS_BOTTOM", 0.715, "row template"),
+])
+def test_latch_rows_against_their_limits(monkeypatch, name, value, message):
+    monkeypatch.setattr(msdff, name, value)
+    if message is None:
+        assert msdff.og_msdff_2().name == CELL
+    else:
+        with pytest.raises(kernel.LayoutError, match=message):
+            msdff.og_msdff_2()

@@ -1,0 +1,1 @@
+"""Characterisation: extracted netlists through one ngspice session per corner into Liberty and Verilog."""

@@ -234,8 +234,11 @@ def test_kit_flop_model_from_kit_liberty(tmp_path):
     assert "index 3 of 7" in text
     model = tmp_path / "sg13g2_dfrbpq_2.v"
     model.write_text(text)
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", os.devnull, str(model)], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
+    assert icarus(tmp_path, "bench_dffr", BENCH, model) == [
+        "rise in reset Q=0",
+        "rise after release Q=1",
+        "reset Q=0",
+    ]
 
 
 def test_zero_path_delay_is_written():

@@ -65,3 +65,22 @@ module bench_dff;
 		$finish;
 	end
 endmodule
+
+module bench_dffr;
+	reg D, CLK, RESET_B;
+	wire Q;
+
+	sg13g2_dfrbpq_2 dut (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+
+	initial begin
+		D = 1; CLK = 0; RESET_B = 0;
+		#5 CLK = 1;
+		#5 $display("rise in reset Q=%b", Q);
+		CLK = 0; RESET_B = 1;
+		#5 CLK = 1;
+		#5 $display("rise after release Q=%b", Q);
+		RESET_B = 0;
+		#5 $display("reset Q=%b", Q);
+		$finish;
+	end
+endmodule

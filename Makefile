@@ -7,9 +7,12 @@ export PDK := ihp-sg13g2
 
 DRAWN = $(shell $(OGEE) drawn)
 
-.PHONY: library netlists layouts lefs views test pytest signoff pending clean
+.PHONY: library cells netlists layouts lefs char views test pytest signoff pending clean
 
-library: lefs
+library: cells char
+
+# What a layout change rebuilds; the planted faults build this much.
+cells: lefs
 
 netlists:
 	$(OGEE) netlist $(DRAWN)
@@ -20,10 +23,14 @@ layouts: netlists
 lefs: layouts
 	$(OGEE) lef $(DRAWN)
 
-# Committed views are refreshed by hand after a change, never by CI.
-views: library
-	mkdir -p lef
-	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; done
+char: lefs
+	$(OGEE) char --corner typ,slow
+
+# Committed views are refreshed by hand after `make library`, never by CI.
+views:
+	mkdir -p lef lib verilog
+	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; done
+	cp build/lib/ogee_*.lib lib/
 
 TIMED := tools/timed
 

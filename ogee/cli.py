@@ -37,6 +37,12 @@ def _verify(args):
     return verify.verify(all_cells=args.all)
 
 
+def _char(args):
+    from ogee.char import report
+    corners = [name.strip() for name in args.corner.split(",") if name.strip()]
+    return report.main(corners, args.cells or None)
+
+
 def _drawn(args):
     from ogee.cells import drawn
     print(" ".join(cell.name for cell in drawn()))
@@ -63,6 +69,11 @@ def main(argv=None):
     command = commands.add_parser("verify", help="signoff's drc, abutment and lvs, passed through")
     command.add_argument("--all", action="store_true", help="every configured cell (the only mode)")
     command.set_defaults(run=_verify)
+
+    command = commands.add_parser("char", help="extraction, one ngspice session per corner, Liberty and Verilog")
+    command.add_argument("--corner", default="typ,slow", help="corners by name, comma-separated (default typ,slow)")
+    command.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every drawn cell)")
+    command.set_defaults(run=_char)
 
     command = commands.add_parser("drawn", help="list the cells whose schematic and generator exist")
     command.set_defaults(run=_drawn)

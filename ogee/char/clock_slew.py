@@ -99,16 +99,18 @@ def _pwl(points, ramp):
 
 # testbench
 
-def testbench(corner, netlist=EXTRACTED, cell=CELL):
-    """The clock slew testbench of one corner, with clock and data as PWL sources for `alter`."""
+def testbench(corner, netlist=EXTRACTED, cell=CELL, models=None):
+    """The clock slew testbench of one corner, with clock and data as PWL sources for `alter`.
+
+    models replaces the model and temperature lines, as signoff's header does for its benches."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise ClockSlewError(f"{netlist}: extracted netlist missing (run signoff extract first)")
     ramp = GRID[0] * RAMP_PER_SLEW
+    models = models or [f".lib cornerMOSlv.lib {corner.section}", f".temp {number(corner.temp)}"]
     return "\n".join([
         f"clock slew testbench, {cell}, corner {corner.name}",
-        f".lib cornerMOSlv.lib {corner.section}",
-        f".temp {number(corner.temp)}",
+        *models,
         f".include {netlist}",
         f"vvdd VDD 0 {number(corner.vdd)}",
         "vvss VSS 0 0",
@@ -221,10 +223,10 @@ def search(corner, prefix="", grid=GRID, steps=STEPS, pattern=PATTERN):
     return Block(lines, (name,), len(grid) + steps)
 
 
-def attach(session, prefix="", netlist=EXTRACTED):
+def attach(session, prefix="", netlist=EXTRACTED, models=None):
     """Adds the testbench and the search to a corner's session and returns the result name."""
     bench = f"{prefix}_clock_slew" if prefix else "clock_slew"
-    session.bench(bench, testbench(session.corner, netlist), SAVES)
+    session.bench(bench, testbench(session.corner, netlist, models=models), SAVES)
     block = search(session.corner, prefix)
     session.add(bench, block)
     return block.results[0]
@@ -260,3 +262,50 @@ def check_max_transition(tolerances, max_transition):
         raise ClockSlewError(f"CLK max_transition {max_transition:g} ns is more than half the smallest clock slew "
                              f"tolerance, {smallest:g} ns at {corner} (tolerances: {listed})")
     return smallest, smallest / 2
+
+
+def committed_max_transition(path=None):
+    """CLK's max_transition of og_tspc_dff_2, as committed in the cell descriptions."""
+    import tomllib
+    from ogee.char.spec import DESCRIPTION
+
+    path = Path(path or DESCRIPTION)
+    try:
+        entry = tomllib.loads(path.read_text())["cell"][CELL]
+        return float(entry["max_transition"]["CLK"])
+    except FileNotFoundError:
+        raise ClockSlewError(f"{path}: missing") from None
+    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise ClockSlewError(f"{path}: no max_transition of CLK for {CELL} ({error})") from None
+
+
+def bench():
+    """signoff's clock_slew bench: the same search on signoff's header and netlist, one corner a run."""
+    import os
+    import sys
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        print(f"clock_slew: signoff's environment is incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        limit = committed_max_transition()
+        session = Session(corner, folder / "clock_slew")
+        name = attach(session, "", netlist, models=[f".include {header}"])
+        tolerance = session.run()[name]
+    except OgeeError as error:
+        print(f"clock_slew: {error}", file=sys.stderr)
+        return 1
+    print(f"tolerance_ns = {tolerance:.4f}")
+    print(f"max_transition_ns = {limit:.4f}")
+    print(f"tolerance_over_max_transition = {tolerance / limit:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(bench())

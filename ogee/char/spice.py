@@ -50,6 +50,7 @@ class Session:
         self.corner = corner
         self.folder = Path(folder)
         self.benches = {}
+        self.peak_kb = 0
 
     def bench(self, name, netlist, saves):
         if name in self.benches:
@@ -118,7 +119,11 @@ class Session:
                 if match and report and int(match.group(1)) - shown >= step:
                     shown = int(match.group(1))
                     report(f"{self.corner.name}: {shown}/{total} runs")
-            status = process.wait()
+            # wait4 gives the session's own peak memory, which the budget records
+            _, raw, usage = os.wait4(process.pid, 0)
+            status = os.waitstatus_to_exitcode(raw)
+            process.returncode = status
+            self.peak_kb = usage.ru_maxrss
         if status != 0:
             raise SpiceError(f"ngspice exited with status {status} (deck {deck}, log {log})")
         return parse(log.read_text(), self.expected, deck, log)

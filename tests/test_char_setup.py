@@ -1,0 +1,81 @@
+import shutil
+import subprocess
+
+import pytest
+
+from ogee.char import corners, measure, run, spec
+
+needs_tools = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("signoff")),
+                                 reason="ngspice or signoff is not on PATH")
+CELL = "og_tspc_dff_2"
+
+# One plain transient per data offset, written apart from the search: a single clock edge at
+# 2 ns, data rising before it, a 2 ps step, and clock-to-Q read at 50%. Data 5 ps later
+# than the found setup must grow clock-to-Q past 5%, and 5 ps earlier must not.
+PLAIN = """setup cross-check, {cell}
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include {netlist}
+vvdd VDD 0 1.2
+vvss VSS 0 0
+vclk CLK 0 pwl(0 0 0.2n 0 {clock_top} 1.2 1.2n 1.2 {clock_down} 0 2n 0 {edge_top} 1.2 6n 1.2)
+vd D 0 pwl(0 0 {data_start} 0 {data_top} 1.2 6n 1.2)
+xdut D CLK Q VDD VSS {cell}
+cq Q 0 1f
+.control
+set num_threads=1
+tran 2p 4n 0 2p
+meas tran c2q trig v(clk) val=0.6 rise=2 targ v(q) val=0.6 rise=1 td=1.9n
+echo "clock-to-q $&c2q"
+quit
+.endc
+.end
+"""
+
+
+@needs_tools
+def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built):
+    built(CELL)
+    extracted = run.extract([CELL])
+    cell = spec.load([CELL], extracted)[CELL]
+    typ = corners.select(["typ"])[0]
+    plan = measure.Plan(typ, tmp_path / "search")
+    text, saves = measure.testbench(plan, cell)
+    plan.session.bench(CELL, text, saves)
+    measure.constraint_runs(plan, cell, CELL, points=[(0, 0)])
+    results = plan.results(plan.session.run())
+    setup = results[("setup", CELL, "D", "rise", 0, 0)]
+
+    clock_full = measure.ramp(cell.constraint_slews("CLK")[0])
+    data_full = measure.ramp(cell.constraint_slews("D")[0])
+    centre = 2e-9 + clock_full / 2
+    lines = []
+    offsets = {"settled": 0.8e-9, "earlier": setup * 1e-9 + 5e-12, "later": setup * 1e-9 - 5e-12}
+    growth = {}
+    for name, offset in offsets.items():
+        start = centre - offset - data_full / 2
+        deck = PLAIN.format(cell=CELL, netlist=cell.netlist, clock_top=f"{0.2e-9 + clock_full:.6g}",
+                            clock_down=f"{1.2e-9 + clock_full:.6g}", edge_top=f"{2e-9 + clock_full:.6g}",
+                            data_start=f"{start:.6g}", data_top=f"{start + data_full:.6g}")
+        folder = tmp_path / name
+        folder.mkdir()
+        shutil.copy(measure_spiceinit(), folder / ".spiceinit")
+        (folder / "plain.sp").write_text(deck)
+        output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                                env=measure_environment()).stdout
+        line = [text for text in output.splitlines() if text.startswith("clock-to-q")][-1]
+        growth[name] = float(line.split()[-1])
+    print(f"setup {setup:.4f} ns; clock-to-Q in s: {growth}")
+    assert growth["earlier"] <= 1.05 * growth["settled"]
+    assert growth["later"] > 1.05 * growth["settled"]
+
+
+def measure_spiceinit():
+    import os
+    from pathlib import Path
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def measure_environment():
+    import os
+    return dict(os.environ, PDK="ihp-sg13g2")

@@ -23,7 +23,7 @@ The machine needs the tools of the flow on PATH (xschem, KLayout, Magic, Netgen,
 ```sh
 python3 -m pip install -e '.[test]'
 export PDK=ihp-sg13g2
-make library    # netlists, layouts and LEF abstracts of every drawn cell, into build/
+make library    # netlists, layouts, LEF, then Liberty and Verilog from ogee char, into build/
 make test       # pytest, the build, then `signoff run signoff/ogee.toml` whole, then signoff/pending
 ```
 
@@ -39,8 +39,10 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `ogee layout CELL` | runs the cell's generator, GDS in `build/gds/` |
 | `ogee lef CELL` | LEF abstract from the built GDS, in `build/lef/` |
 | `ogee verify --all` | `signoff run signoff/ogee.toml --only drc,abutment,lvs`, passed through |
+| `ogee char --corner typ,slow` | extraction, one ngspice session per corner, Liberty in `build/lib/` and Verilog in `build/verilog/` |
 | `ogee drawn` | lists the cells whose schematic and generator both exist |
-| `make views` | copies the built LEF into the committed `lef/` folder (never run by CI) |
+| `make cells` | netlists, layouts and LEF only, without characterisation |
+| `make views` | copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` (never run by CI) |
 
 An unknown cell, a missing schematic or netlist, or a garbled netlist stops a command with a one-line message and a non-zero exit, and leaves the files it would have written as they were.
 

@@ -63,9 +63,9 @@ not exist yet says so, and the missing part stands in ``signoff/pending`` under 
      - high
      - Generators write only under ``build/``, ``make views`` copies into the committed
        folders, CI never runs it, and ``[[rebuilt]]`` compares the two.
-     - In place for LEF: ``ogee lef`` writes ``build/lef``, ``make views`` copies to ``lef/``,
-       and the rebuilt check of ``signoff run`` compares them. Liberty and Verilog are not built
-       yet (``plan:rebuilt:lib``, ``plan:rebuilt:verilog``).
+     - ``ogee lef`` and ``ogee char`` write only under ``build/``, ``make views`` copies the
+       LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, and the three rebuilt
+       entries of ``signoff run`` compare each committed folder with its twin.
    * - 7
      - The CI budget's 2-core column added up to 59 of 60 minutes before installs and pytest.
      - high
@@ -86,22 +86,26 @@ not exist yet says so, and the missing part stands in ``signoff/pending`` under 
      - medium
      - Plots destroyed after each measurement, 5 by 5 delay and 3 by 3 constraint tables, kit
        cells only at the comparison points, and a 200-run calibration deck timed first.
-     - Not built yet (``plan:char:calibration``).
+     - ``tools/calibrate_char.py`` times a 200-run session, and ``doc/characterisation.rst``
+       records it with the run count, wall time and peak memory of each corner's session.
    * - 10
      - A TSPC clock max_transition set at the measured tolerance puts the last column of every
        CLK table at the failure cliff, and nothing held the block's clock pins to it.
      - medium
      - max_transition at half the smallest tolerance over the corners, with a spec row that the
        tolerance is at least twice max_transition.
-     - Not built yet (``plan:block:clock_slew_sta``, ``plan:review2:max_transition_input``).
+     - ``ogee char`` fails when the smallest clock slew tolerance over typ, slow and our own
+       fast run is under twice CLK's committed max_transition, and the spec row
+       ``clock_slew_margin`` holds the ``clock_slew`` bench to the same margin at both corners.
+       The OpenSTA test on the routed block is not built yet (``plan:block:clock_slew_sta``).
    * - 11
      - Two corners run in parallel, and if slow aborts after typ has been moved into place, the
        views mix two layouts.
      - medium
      - Every corner's files are written to temporary names and moved together at the end.
-     - Not built yet (``plan:char:atomic_views``). The build commands that exist already write
-       through a temporary name, and their tests check that a failure leaves the earlier file
-       byte for byte.
+     - ``tests/test_char_views.py`` plants a deck that ngspice cannot run in the slow corner's
+       session and finds every Liberty and Verilog view unchanged byte for byte, after the
+       typical session has run to its end.
    * - 12
      - The kit's NWell lower edge is 1.75 um in most cells but lower in some flops (1.65 um in
        sg13g2_dfrbpq_2), so a template test that rereads "the kit" is ambiguous.
@@ -133,8 +137,10 @@ not exist yet says so, and the missing part stands in ``signoff/pending`` under 
      - The case holds. In short runs of the extracted cell at mos_ff, 1.32 V and 125 C, with a
        slow clock edge and a 30 ns clock-high phase, Q held when D fell long after the edge, but
        not when D fell just before the clock's midpoint, where clock-to-Q had not grown by even
-       1% and the 5% rule would accept the point. X was left floating above ground there. Not
-       built yet (``plan:review2:hold_acceptance``).
+       1% and the 5% rule would accept the point. X was left floating above ground there. The
+       characterisation's searches require Q to end within 10% of the captured value, but they
+       do not yet check X, Y and QN or hold Q to the end of the longest phase
+       (``plan:review2:hold_acceptance``).
    * - R2-3
      - LEF abstracts left Metal2 inside a cell out of OBS, so a router could cross a strap and
        short two nets.
@@ -148,4 +154,7 @@ not exist yet says so, and the missing part stands in ``signoff/pending`` under 
      - medium
      - max_transition becomes a committed input, and clock_slew must pass at twice it for every
        TSPC cell at every corner. The SDC test runs after hold_floor.
-     - Not built yet (``plan:review2:max_transition_input``).
+     - CLK's max_transition of og_tspc_dff_2 is committed in ``cells/char.toml``, and ``ogee
+       char`` fails when the clock slew tolerance at typ, slow or our own fast run is under twice
+       it. Only og_tspc_dff_2 is drawn, so the other TSPC cells come under the same rule when
+       they are drawn. The SDC test is not built yet (``plan:block:sdc_hold_floor``).

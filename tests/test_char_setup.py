@@ -40,8 +40,7 @@ def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built):
     cell = spec.load([CELL], extracted)[CELL]
     typ = corners.select(["typ"])[0]
     plan = measure.Plan(typ, tmp_path / "search")
-    text, saves = measure.testbench(plan, cell)
-    plan.session.bench(CELL, text, saves)
+    measure.add_testbench(plan, cell)
     measure.constraint_runs(plan, cell, CELL, points=[(0, 0)])
     results = plan.results(plan.session.run())
     setup = results[("setup", CELL, "D", "rise", 0, 0)]

@@ -67,7 +67,8 @@ def test_fault_patches_say_so_and_apply(tmp_path):
         assert "deliberate test bug" in patch.read_text().splitlines()[0], patch
         copy = tmp_path / patch.stem
         shutil.copytree(ROOT / "layout", copy / "layout")
-        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
+        shutil.copytree(ROOT / "cells", copy / "cells")
+        result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)], cwd=copy,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
 

@@ -18,8 +18,7 @@ def main():
     specs = spec.load(CELLS, run.extract(list(CELLS)))
     plan = measure.Plan(typ, run.BUILD / "char" / "calibration")
     for name in CELLS:
-        text, saves = measure.testbench(plan, specs[name])
-        plan.session.bench(name, text, saves)
+        measure.add_testbench(plan, specs[name])
 
     # 25 clock-to-Q table runs and 88 search runs of the flop
     flop = specs["og_tspc_dff_2"]

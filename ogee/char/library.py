@@ -193,6 +193,16 @@ def leakage(writer, results, spec, states_):
         writer.close()
 
 
+def open_timing(writer, related, sense, kind, when=None):
+    writer.open("timing ()")
+    writer.attribute("related_pin", related, quoted=True)
+    if sense:
+        writer.attribute("timing_sense", sense)
+    writer.attribute("timing_type", kind)
+    if when:
+        writer.attribute("when", when, quoted=True)
+
+
 def cell(writer, spec, results, cell_area):
     writer.open(f"cell ({spec.name})")
     writer.attribute("area", figure(cell_area))
@@ -235,12 +245,7 @@ def logic_cell(writer, spec, results):
                     groups.append((f"{sense}_unate", condition(side), [condition(side)]))
                 groups.append(("non_unate", None, [condition(side) for side, _ in arcs]))
             for sense, when, states_ in groups:
-                writer.open("timing ()")
-                writer.attribute("related_pin", pin, quoted=True)
-                writer.attribute("timing_sense", sense)
-                writer.attribute("timing_type", "combinational")
-                if when:
-                    writer.attribute("when", when, quoted=True)
+                open_timing(writer, pin, sense, "combinational", when)
                 delay_tables(writer, results, base, states_, slews, loads)
                 writer.close()
             for sense, when, states_ in groups:
@@ -254,17 +259,16 @@ def logic_cell(writer, spec, results):
             (pin,) = enable.names
             slews = spec.slews[pin]
             base = (spec.name, output, pin)
-            writer.open("timing ()")
-            writer.attribute("related_pin", pin, quoted=True)
-            writer.attribute("timing_sense", "negative_unate")
-            writer.attribute("timing_type", "three_state_enable")
+            open_timing(writer, pin, "negative_unate", "three_state_enable")
             delay_tables(writer, results, base, ["enable"], slews, loads)
             writer.close()
-            writer.open("timing ()")
-            writer.attribute("related_pin", pin, quoted=True)
-            writer.attribute("timing_sense", "positive_unate")
-            writer.attribute("timing_type", "three_state_disable")
-            delay_tables(writer, results, base, ["disable"], slews, loads, transitions=False)
+            open_timing(writer, pin, "positive_unate", "three_state_disable")
+            # OpenSTA wants transitions on a disable arc too. A released output has none, so,
+            # as the kit does, they repeat the delay.
+            for edge in ("rise", "fall"):
+                delays, _ = slowest(results, base, ["disable"], edge, len(slews), len(loads), False)
+                writer.table(f"cell_{edge}", "delay_5x5", delays, slews, loads)
+                writer.table(f"{edge}_transition", "delay_5x5", delays, slews, loads)
             writer.close()
             writer.open("internal_power ()")
             writer.attribute("related_pin", pin, quoted=True)
@@ -303,10 +307,7 @@ def flop_cell(writer, spec, results):
     writer.attribute("function", "IQ", quoted=True)
     writer.attribute("max_capacitance", figure(loads[-1]))
     base = (spec.name, output, clock)
-    writer.open("timing ()")
-    writer.attribute("related_pin", clock, quoted=True)
-    writer.attribute("timing_sense", "non_unate")
-    writer.attribute("timing_type", "rising_edge")
+    open_timing(writer, clock, "non_unate", "rising_edge")
     delay_tables(writer, results, base, [""], clock_slews, loads)
     writer.close()
     writer.open("internal_power ()")
@@ -322,9 +323,7 @@ def flop_cell(writer, spec, results):
     capacitance(writer, results, spec, clock, [""], len(clock_slews) // 2)
     writer.attribute("max_transition", figure(clock_slews[-1]))
     constraint_clock = spec.constraint_slews(clock)
-    writer.open("timing ()")
-    writer.attribute("related_pin", clock, quoted=True)
-    writer.attribute("timing_type", "min_pulse_width")
+    open_timing(writer, clock, None, "min_pulse_width")
     for pulse, kind in (("high", "rise_constraint"), ("low", "fall_constraint")):
         widths = [max(results[("pulse", spec.name, clock, pulse, edge, k)] for edge in ("rise", "fall"))
                   for k in range(3)]
@@ -341,9 +340,7 @@ def flop_cell(writer, spec, results):
     writer.attribute("max_transition", figure(data_slews[-1]))
     constraint_data = spec.constraint_slews(data)
     for kind in ("setup", "hold"):
-        writer.open("timing ()")
-        writer.attribute("related_pin", clock, quoted=True)
-        writer.attribute("timing_type", f"{kind}_rising")
+        open_timing(writer, clock, None, f"{kind}_rising")
         for edge in ("rise", "fall"):
             table = [[results[(kind, spec.name, data, edge, i, k)] for k in range(3)] for i in range(3)]
             writer.table(f"{edge}_constraint", "constraint_3x3", table, constraint_data, constraint_clock)

@@ -55,6 +55,13 @@ def step(slew_ns, load_pf):
 # Searches compare clock-to-Q with their own reference run, so a fixed 25 ps step keeps
 # the comparison within 0.5% and the runs several times faster.
 SEARCH_STEP = 2.5e-11
+# Nodes between stacked off devices settle through leakage alone, over tens of microseconds,
+# so a static flop's leakage is read long after its state is set. A dynamic flop would lose
+# its state by then. Its leakage is read after 2 us, when the order in which the state was
+# reached no longer moves it by more than about 10%, and QN has moved by under 50 mV.
+LEAKAGE_SETTLE = 50000 * NS
+DYNAMIC_SETTLE = 2000 * NS
+DATA_DELAY = 0.5 * NS
 
 
 def pwl(points):
@@ -235,16 +242,24 @@ def toggle_runs(plan, spec, bench, points=None):
                     plan.session.add(bench, emitter.block(1))
 
 
+def source_power(spec, state, vdd, current):
+    """Expression of the power that every source delivers, in pW, with current(name) giving each current."""
+    terms = [f"{number(vdd)} * {current('vvdd')}"]
+    terms += [f"{number(vdd)} * {current(source(pin))}" for pin in spec.inputs if state.get(pin)]
+    return f"-({' + '.join(terms)}) * 1e12"
+
+
 def leakage_runs(plan, spec, bench):
-    """Supply current of every input state, with three-state outputs floating where disabled."""
+    """Power from every source at the DC operating point of every input state, with a three-state
+    output floating where the state disables it."""
     vdd = plan.corner.vdd
-    end = 2 * NS
     for state in states(list(spec.inputs)):
         emitter = Emitter(plan)
-        emitter.lines += alter_sources(spec, dict(state), vdd, end)
-        emitter.lines.append(f"tran 20p {number(end)}")
-        current = emitter.measure(f"meas tran {{name}} avg i(vvdd) from={number(end / 2)} to={number(end)}")
-        emitter.result(("leakage", spec.name, condition(state)), f"-{current} * {number(vdd)} * 1e12")
+        emitter.lines += alter_sources(spec, dict(state), vdd, 1.0)
+        if spec.three_state:
+            emitter.lines += ["alter @v_held[pwl] = [ 0 0 1 0 ]", "alter @v_control[pwl] = [ 0 0 1 0 ]"]
+        emitter.lines.append("op")
+        emitter.result(("leakage", spec.name, condition(state)), source_power(spec, state, vdd, lambda name: f"i({name})"))
         emitter.lines.append("destroy all")
         plan.session.add(bench, emitter.block(1))
 
@@ -373,15 +388,12 @@ class FlopTimeline:
         self.data += [(start, level_before), (start + self.data_full, target)]
         return start + self.data_full / 2
 
-    def start_data(self, high):
-        self.data = [(0.0, self.vdd if high else 0.0)]
-
     def close(self, end):
         self.clock.append((end, self.clock[-1][1]))
         self.data.append((end, self.data[-1][1]))
 
 
-def flop_waves(spec, timeline, end):
+def flop_waves(spec, timeline):
     flop = spec.flop
     waves = {flop["clock"]: timeline.clock, flop["data"]: timeline.data}
     for pin in spec.inputs:
@@ -405,11 +417,15 @@ def clock_to_q_runs(plan, spec, bench, points=None):
         time = 0.1 * NS
         edges = []
         # E0 loads 0, E1 captures 1, E2 captures 0, E3 clocks 0 again with no change at Q
+        data_edges = []
         for capture in (0, 1, 0, 0):
             low_start = time
             if capture != (timeline.data[-1][1] > 0):
-                timeline.data_to(time + 0.1 * NS, capture)
-            time = low_start + max(phase, data_phase + 0.2 * NS)
+                # the data moves once the clock's falling edge has settled, so that each
+                # pin's energy is read in its own window
+                data_edges.append(time + DATA_DELAY)
+                timeline.data_to(time + DATA_DELAY, capture)
+            time = low_start + max(phase, DATA_DELAY + data_phase + 0.2 * NS)
             edges.append(time)
             timeline.clock_to(time, True)
             time += phase
@@ -419,7 +435,7 @@ def clock_to_q_runs(plan, spec, bench, points=None):
         end = time + 0.1 * NS
         timeline.close(end)
         emitter = Emitter(plan)
-        emitter.lines += alter_sources(spec, flop_waves(spec, timeline, end), vdd, end)
+        emitter.lines += alter_sources(spec, flop_waves(spec, timeline), vdd, end)
         emitter.lines.append(f"alter {load_cap(output)} = {number(load * PF)}")
         size = step(min(clock_slew, data_slew), load)
         emitter.lines.append(f"tran {number(size)} {number(end)} 0 {number(size)}")
@@ -442,8 +458,8 @@ def clock_to_q_runs(plan, spec, bench, points=None):
                          edges[6], edges[7], vdd)
             input_charge(emitter, ("capacitance", spec.name, clock, "", "fall", i, j), clock,
                          edges[5], edges[6], vdd)
-            data_rise = (edges[1] + timeline.clock_full, edges[2])
-            data_fall = (edges[3] + timeline.clock_full, edges[4])
+            data_rise = (data_edges[0] - 0.02 * NS, edges[2])
+            data_fall = (data_edges[1] - 0.02 * NS, edges[4])
             for edge, (begin, finish) in (("rise", data_rise), ("fall", data_fall)):
                 energy(emitter, ("passive", spec.name, data, edge, i), begin, finish, leakage, 0, vdd, False)
                 input_charge(emitter, ("capacitance", spec.name, data, "", edge, i, j), data, begin, finish, vdd)
@@ -461,6 +477,23 @@ def verdict(tag, expected, vdd):
             "else",
             f"set fail_{tag} = \"$&mid_{tag}\"",
             "end"]
+
+
+def pwl_vector(name, pin, points):
+    """Control lines that build a PWL vector whose times may be control-script expressions."""
+    lines = [f"let {name} = unitvec({2 * len(points)}) * 0"]
+    for index, (time, volts) in enumerate(points):
+        volts = volts if isinstance(volts, str) else number(volts)
+        lines += [f"let {name}[{2 * index}] = {time}", f"let {name}[{2 * index + 1}] = {volts}"]
+    return lines + [f"alter @{source(pin)}[pwl] = {name}"]
+
+
+def search_run(spec, end, load):
+    """Other inputs held low, the load, and the transient of one search trial."""
+    lines = [f"alter @{source(pin)}[pwl] = {pwl([(0.0, 0.0), (end, 0.0)])}"
+             for pin in spec.inputs if pin not in (spec.flop["clock"], spec.flop["data"])]
+    lines.append(f"alter {load_cap(spec.flop['output'])} = {number(load * PF)}")
+    return lines, f"tran {number(SEARCH_STEP)} {number(end)} 0 {number(SEARCH_STEP)}"
 
 
 def search(plan, bench, spec, key, pass_bound, fail_bound, build, check, reference):
@@ -544,15 +577,9 @@ def constraint_runs(plan, spec, bench, points=None):
                                    (number(settle_at + data_full), vdd * captured),
                                    (change, vdd * captured), (f"({change} + {number(data_full)})", vdd * new),
                                    (number(end), vdd * new)]
-                    lines += [f"let pw_d = unitvec({2 * len(points_)}) * 0"]
-                    for index, (time, volts) in enumerate(points_):
-                        lines += [f"let pw_d[{2 * index}] = {time}", f"let pw_d[{2 * index + 1}] = {number(volts)}"]
-                    lines.append(f"alter @{source(data)}[pwl] = pw_d")
-                    for pin in spec.inputs:
-                        if pin not in (clock, data):
-                            lines.append(f"alter @{source(pin)}[pwl] = {pwl([(0.0, 0.0), (end, 0.0)])}")
-                    lines.append(f"alter {load_cap(output)} = {number(load * PF)}")
-                    return lines, f"tran {number(SEARCH_STEP)} {number(end)} 0 {number(SEARCH_STEP)}"
+                    lines += pwl_vector("pw_d", data, points_)
+                    tail, tran = search_run(spec, end, load)
+                    return lines + tail, tran
 
                 search(plan, bench, spec, (kind, spec.name, data, data_edge, i, k), pass_bound, fail_bound, build,
                        (edge_out, vdd * captured, second_rise - 0.01 * NS), pass_bound)
@@ -590,18 +617,11 @@ def constraint_runs(plan, spec, bench, points=None):
                                    (f"({number(start)} + {width} + {number(clock_full)} - turn + 1e-13)", "depth"),
                                    (f"({number(start)} + {width} + {number(clock_full)} + 2e-13)", rest),
                                    (number(end), rest)]
-                    lines.append(f"let pw_c = unitvec({2 * len(wave)}) * 0")
-                    for index, (time, volts) in enumerate(wave):
-                        volts = volts if isinstance(volts, str) else number(volts)
-                        lines += [f"let pw_c[{2 * index}] = {time}", f"let pw_c[{2 * index + 1}] = {volts}"]
-                    lines.append(f"alter @{source(clock)}[pwl] = pw_c")
+                    lines += pwl_vector("pw_c", clock, wave)
                     data_wave = [(0.0, old), (data_at, old), (data_at + data_full, vdd * new), (end, vdd * new)]
                     lines.append(f"alter @{source(data)}[pwl] = {pwl(data_wave)}")
-                    for pin in spec.inputs:
-                        if pin not in (clock, data):
-                            lines.append(f"alter @{source(pin)}[pwl] = {pwl([(0.0, 0.0), (end, 0.0)])}")
-                    lines.append(f"alter {load_cap(output)} = {number(load * PF)}")
-                    return lines, f"tran {number(SEARCH_STEP)} {number(end)} 0 {number(SEARCH_STEP)}"
+                    tail, tran = search_run(spec, end, load)
+                    return lines + tail, tran
 
                 # the high pulse captures on its own rise, the low pulse on the rise that ends it
                 edge_out = "rise" if new else "fall"
@@ -619,23 +639,34 @@ def flop_leakage_runs(plan, spec, bench):
         if not clock_level:
             clock_points += [(1.5 * NS, vdd), (1.55 * NS, 0.0)]
         data_points = [(0.0, vdd * stored), (2.0 * NS, vdd * stored), (2.05 * NS, vdd * data_level)]
-        end = 5.0 * NS
+        end = DYNAMIC_SETTLE if spec.dynamic else LEAKAGE_SETTLE
         clock_points.append((end, clock_points[-1][1]))
         data_points.append((end, data_points[-1][1]))
         emitter = Emitter(plan)
         emitter.lines += alter_sources(spec, {clock: clock_points, data: data_points}, vdd, end)
-        emitter.lines.append(f"tran 10p {number(end)}")
-        current = emitter.measure(f"meas tran {{name}} avg i(vvdd) from={number(4 * NS)} to={number(end)}")
-        emitter.result(("leakage", spec.name, condition(state)), f"-{current} * {number(vdd)} * 1e12")
+        # gear integration, because the trapezoidal rule rings by microamps on these long steps
+        emitter.lines += ["option method=gear", f"tran 1n {number(end)} 0 {number(end / 100)}", "option method=trap"]
+        levels = {pin: (clock_level if pin == clock else data_level if pin == data else 0) for pin in spec.inputs}
+        currents = {}
+        for name in ["vvdd"] + [source(pin) for pin in spec.inputs if levels[pin]]:
+            currents[name] = emitter.measure(f"meas tran {{name}} avg i({name}) from={number(0.75 * end)} "
+                                             f"to={number(0.95 * end)}")
+        emitter.result(("leakage", spec.name, condition(state)),
+                       source_power(spec, levels, vdd, lambda name: currents[name]))
         emitter.lines.append("destroy all")
         plan.session.add(bench, emitter.block(1))
 
 
+def add_testbench(plan, spec):
+    """The cell's testbench in the plan's session, with the output switch of a three-state cell."""
+    text, saves = testbench(plan, spec, hold_output=next(iter(spec.three_state), None))
+    plan.session.bench(spec.name, text, saves)
+    return spec.name
+
+
 def plan_cell(plan, spec, compare_only=False):
     """Adds every measurement of a cell to the plan; compare_only keeps the engine check's points."""
-    text, saves = testbench(plan, spec, hold_output=next(iter(spec.three_state), None))
-    bench = spec.name
-    plan.session.bench(bench, text, saves)
+    bench = add_testbench(plan, spec)
     if spec.flop:
         clock = spec.flop["clock"]
         points = [spec.comparison(clock)] if compare_only else None

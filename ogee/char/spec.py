@@ -37,6 +37,7 @@ class CellSpec:
     loads: tuple = ()
     load_axis: str = ""
     max_transition: dict = field(default_factory=dict)
+    dynamic: bool = False
 
     def constraint_slews(self, pin):
         axis = self.slews[pin]
@@ -114,5 +115,5 @@ def load(names, extracted, path=DESCRIPTION):
         limits = dict(entry.get("max_transition", {}))
         slews = {pin: slew_axis(axes["slew"], limits.get(pin)) for pin in inputs}
         specs[name] = CellSpec(name, netlist, ports, outputs, inputs, function, three_state, flop, tie,
-                               slews, tuple(axes[load_axis]), load_axis, limits)
+                               slews, tuple(axes[load_axis]), load_axis, limits, bool(entry.get("dynamic", False)))
     return specs

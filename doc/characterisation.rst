@@ -1,0 +1,178 @@
+Characterisation
+================
+
+``ogee char --corner typ,slow`` turns the extracted netlists of the drawn cells into one Liberty
+file per corner and one Verilog model per cell. It first runs ``signoff extract`` on the drawn
+cells and their nearest kit cells, so every figure is measured on exactly the netlist that
+``signoff`` simulates again. It then starts one ngspice session for each corner, in parallel, each
+on one thread and in its own run folder under ``build/char/``. A session loads the models once
+and runs every measurement of its corner from one generated control script, changing sources and
+loads with ``alter`` between runs and destroying each run's plots, so its memory stays flat.
+
+Python reads the ``name = value`` lines that the script prints. A missing, repeated,
+non-numeric or non-finite value, a failed measurement or any ngspice error stops the command with
+the deck and log named. The Liberty of every corner and the Verilog models are written to
+temporary names and renamed into ``build/lib`` and ``build/verilog`` together, only after every
+corner has finished, so a failure anywhere leaves every view as it was. ``make views`` copies them
+into the committed ``lib/`` and ``verilog/`` folders, and the ``[[rebuilt]]`` entries of
+``signoff/ogee.toml`` hold the two to each other.
+
+=========  =======  ======  ===========  ==============================
+corner     process  supply  temperature  Liberty
+=========  =======  ======  ===========  ==============================
+typ        mos_tt   1.20 V  25 C         ``ogee_typ_1p20V_25C.lib``
+slow       mos_ss   1.08 V  125 C        ``ogee_slow_1p08V_125C.lib``
+=========  =======  ======  ===========  ==============================
+
+The corners are read from ``signoff/ogee.limits.toml``, and each cell's logic, load axis and pin
+limits from ``cells/char.toml``.
+
+Conventions
+-----------
+
+We follow the kit's Liberty: ns, pF, pW and pJ, delays at 50% of the supply, slews from 20% to
+80%, and inputs driven by an ideal source with a straight ramp whose 20% to 80% time is the table's
+slew. That is also what ``signoff`` drives when it simulates again.
+
+========================  ====================================================================
+figure                    how it is measured
+========================  ====================================================================
+delay and slew tables     5 input slews by 5 loads, one transient for both edges of an arc.
+                          Every side state that sensitises the arc is run, and each table point
+                          gives the slowest state's delay with that state's slew. Where the
+                          states of a pin differ in sense (S of the select) each state has its
+                          own arc with ``when``, and a non-unate arc without ``when`` takes the
+                          slowest of them.
+enable arcs               the output rests at the other rail, held there through a 10 ohm switch
+                          that opens 10 ps before the enable edge starts.
+disable arcs              the output is pinned at mid-supply, and the delay runs from the enable
+                          pin's 50% point to the moment the driver's current has fallen to a
+                          tenth. The transition tables repeat the delay, as the kit's do.
+setup and hold            3 by 3 tables over the smallest, middle and largest slews of the data
+                          and clock pins. A reference run with the data long settled gives
+                          clock-to-Q, then 10 bisection steps find the data-to-clock offset at
+                          which clock-to-Q has grown by 5%, as in the lecture notes' section on
+                          determining setup and hold time (figure 8.27). A trial passes only if
+                          clock-to-Q is within 5% of the reference and Q ends within 10% of the
+                          captured value. The table gives the passing side of the last step.
+minimum pulse width       the same search on the width of a lone high or low clock pulse, with
+                          both data values, at the clock's three constraint slews. A pulse
+                          narrower than one ramp turns back before reaching the far rail.
+pin capacitance           charge drawn from the input's source over each edge, over the supply,
+                          at the middle slew and the smallest load, the largest over the states.
+three-state output        the same charge with the driver off, driving the output through the
+                          switch.
+leakage                   power from every source in each input state (for flops also the
+                          stored value). Logic cells use the DC operating point. Flops set their
+                          state in a transient with gear integration and are read 50 us later,
+                          because nodes between stacked off devices settle through leakage
+                          alone. The TSPC flop would lose its state by then, so it is read from
+                          1.5 to 1.9 us after the state is set. By then the order in which the
+                          state was reached moves the figure by about 10% at most, while it
+                          moved it by a factor of 2 at 200 ns, and QN has drooped by under
+                          50 mV.
+internal energy           supply energy over each edge's window, less leakage and, where the
+                          output rises, the load's CV2. Clock and data pins also get the energy
+                          of edges that leave Q as it is.
+========================  ====================================================================
+
+Transient steps are bounded by an eighth of the expected output edge, because a coarser step
+moved the 20% to 80% slew of a 45 ps edge by more than 1%. Searches compare clock-to-Q with their
+own reference run, so they use a fixed 25 ps step.
+
+Clock slew of the TSPC flop
+---------------------------
+
+A slow clock edge turns on both halves of a clocked stage of og_tspc_dff_2, and at the falling
+edge the stage-three NMOS still conducts while Y precharges. Each corner's session therefore
+also searches the slowest clock edge at which the flop samples 1, 0, 1, 0 with Q within 10% of
+its rails and QN within 10% of its rail from each falling edge to the next rising one. The
+search walks a doubling grid from 25 ps until the first failure and then bisects six times.
+The same search runs as our own run at mos_ff, 1.32 V and -40 C, which is not a ``signoff``
+corner, because the falling-edge charge loss on QN is largest there.
+
+CLK's ``max_transition`` is a committed input in ``cells/char.toml``, set at half the smallest
+tolerance and rounded down. ``ogee char`` fails when the smallest tolerance is below twice that
+value, or when the value has fallen more than 10% under half the tolerance. The ``clock_slew``
+bench of ``signoff/ogee.toml`` runs the same search at ``signoff``'s corners, and its spec row
+holds the tolerance to at least twice ``max_transition``.
+
+The figures below come from the ``ogee char --corner typ,slow`` run of 20 December 2026 on the
+tree committed with this document (``build/char/summary.json``).
+
+=================================  ==========  ================================
+point                              tolerance   what fails first just above it
+=================================  ==========  ================================
+typ                                2.934 ns    a high QN droops after a 0
+slow                               5.806 ns    a low QN rises at the falling edge
+mos_ff, 1.32 V, -40 C (own run)    1.083 ns    a high QN droops after a 0
+=================================  ==========  ================================
+
+So CLK's ``max_transition`` is 0.54 ns, and the last column of every CLK table stays at half
+the fast point's tolerance. Plain transients at the fast point, written apart from the search,
+put the limit in the same bracket (QN droops 9.7% at the found edge and 10.3% one grid step
+above it).
+
+Engine check
+------------
+
+The same engine characterises sg13g2_dfrbpq_2 (RESET_B tied high), sg13g2_mux2_2 and
+sg13g2_ebufn_4 on their own extracted netlists, at the points that the datasheets compare (input
+slew 96.6 ps, load 46.8 fF for the _2 cells and 93.6 fF for ebufn_4, and constraints at the
+sharpest slews), and holds them against the kit's shipped Liberty of the same corner, interpolated
+where needed. Errors are taken relative to the kit's figure, but never to less than 10 ps. Disable
+arcs are left out, because the kit's are load-independent figures of its own definition.
+
+=======  =======  ===============  =====================================================
+corner   figures  median error     worst error
+=======  =======  ===============  =====================================================
+typ      32       6.8%             124% (sg13g2_dfrbpq_2 hold, D rising, sharpest slews)
+slow     32       5.6%             122% (the same figure)
+=======  =======  ===============  =====================================================
+
+Delays and slews agree within 12% except the ebufn_4 enable arc falling (23% and 27%), and the
+kit's delays run 5% to 12% slower than ours on its own extracted cells. The flop's constraints
+differ by definition: ours are taken at 5% clock-to-Q growth, while the kit's Liberty does not
+state its rule and gives much smaller setup and negative hold times. Each figure over 10% stands
+in ``signoff/pending`` under a ``char:engine:`` key with both values.
+
+The datasheets compare the flops at a clock slew of 96.6 ps and a load of 46.8 fF, with setup and
+hold at the sharpest slews (18.6 ps on both pins). All figures are in ps.
+
+======  =================  =========  =========  ==========  ==========  ========  ========
+corner  cell               CLK to Q   CLK to Q   setup,      setup,      hold,     hold,
+                           rise       fall       D rise      D fall      D rise    D fall
+======  =================  =========  =========  ==========  ==========  ========  ========
+typ     og_tspc_dff_2      241        185        51          69          27        -37
+typ     og_msdff_2         282        279        10          35          35        22
+typ     sg13g2_dfrbpq_2    248        251        184         152         15        -12
+typ     kit Liberty        277        267        112         112         -61       -34
+slow    og_tspc_dff_2      375        283        76          105         44        -53
+slow    og_msdff_2         436        426        22          60          59        40
+slow    sg13g2_dfrbpq_2    373        383        305         249         22        -23
+slow    kit Liberty        415        404        191         179         -100      -49
+======  =================  =========  =========  ==========  ==========  ========  ========
+
+The sg13g2_dfrbpq_2 rows other than "kit Liberty" are our engine's runs of the kit's extracted
+cell with RESET_B tied high.
+
+Run time
+--------
+
+A calibration session of 200 runs (``tools/calibrate_char.py``: 25 clock-to-Q table runs and
+eight searches of og_tspc_dff_2, 50 select table runs, the buffer's data arc and leakage) was
+timed at the typical corner before the budget was fixed.
+
+==========================  ======  ========  ===========
+session                     runs    wall      peak memory
+==========================  ======  ========  ===========
+calibration, typ            200     29.0 s    20.7 MB
+typ                         1488    537.4 s   83.2 MB
+slow                        1488    543.2 s   83.1 MB
+clock slew, own fast run    17      18.3 s    81.9 MB
+==========================  ======  ========  ===========
+
+These were run on an 8-core machine with the three sessions in parallel, and the whole command
+took 547 s. A session's memory grows with the length of its control script, about 25 kB for each
+unrolled run, and not with the simulations: 500 runs of one block in a ``repeat`` loop peaked at
+17 MB, against 30 MB for the same 500 runs written out.

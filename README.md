@@ -50,6 +50,10 @@ An unknown cell, a missing schematic or netlist, or a garbled netlist stops a co
 
 Generators in `layout/` draw with `klayout.db` on the kit's layers, found by name in the kit's KLayout layer properties, and take every rule value by name from the kit's rule table (`Gat_a`, `Cnt_f` and so on). The row template in `layout/template.py` is generated from the kit's own cells by `tools/read_template.py`, and a test rereads the kit and compares. The committed LEF abstracts are written from the built GDS and must equal what CI rebuilds.
 
+## Characterisation
+
+`ogee char --corner typ,slow` characterises the extracted netlists of the drawn cells, one ngspice session per corner, and writes `build/lib/ogee_typ_1p20V_25C.lib`, `build/lib/ogee_slow_1p08V_125C.lib` and a Verilog model per cell with a specify block taken from the typical Liberty. A failing corner leaves every view as it was. Each cell's logic, load axis and pin limits are given in `cells/char.toml`, including CLK's max_transition of og_tspc_dff_2, which is half the smallest clock slew tolerance that the characterisation measures and checks on every run. `doc/characterisation.rst` explains each figure's definition and gives the run figures.
+
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the design reviews of the plan, each with the test or run that covers it, and says which of those are not built yet.
+`doc/characterisation.rst` describes the characterisation and records its runs. `doc/design_review.rst` keeps the findings of the design reviews of the plan, each with the test or run that covers it, and says which of those are not built yet.

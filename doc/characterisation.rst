@@ -109,9 +109,11 @@ mos_ff, 1.32 V, -40 C (own run)    1.083 ns    a high QN droops after a 0
 =================================  ==========  ================================
 
 So CLK's ``max_transition`` is 0.54 ns, and the last column of every CLK table stays at half
-the fast point's tolerance. Plain transients at the fast point, written apart from the search,
-put the limit in the same bracket (QN droops 9.7% at the found edge and 10.3% one grid step
-above it).
+the fast point's tolerance. Plain decks at the fast point, written apart from the search and run
+once on 20 December 2026 without being kept in the tree, put the limit in the same bracket (QN
+droops 9.7% at the found edge and 10.3% one grid step above it). ``tests/test_clock_slew.py``
+holds the search's 10% rule to a toy circuit whose droop is known by hand, just inside and just
+past the limit.
 
 Engine check
 ------------
@@ -173,6 +175,9 @@ clock slew, own fast run    17      18.3 s    81.9 MB
 ==========================  ======  ========  ===========
 
 These were run on an 8-core machine with the three sessions in parallel, and the whole command
-took 547 s. A session's memory grows with the length of its control script, about 25 kB for each
+took 547 s. In ``.ci/run`` on a clean clone limited to 2 cores, the same sessions took 546 s
+(typ), 528 s (slow) and 46 s (own fast run), and the command 552 s. The whole CI run took
+746 s: installs 11 s, pytest 38 s, the build with characterisation 556 s and ``signoff run``
+151 s. A session's memory grows with the length of its control script, about 25 kB for each
 unrolled run, and not with the simulations: 500 runs of one block in a ``repeat`` loop peaked at
 17 MB, against 30 MB for the same 500 runs written out.

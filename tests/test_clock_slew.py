@@ -81,6 +81,13 @@ def test_max_transition_just_past_half_the_smallest_tolerance_fails(tolerances):
         clock_slew.check_max_transition(tolerances, 1.0)
 
 
+@pytest.mark.parametrize("tolerances", [{"typ": 2.0, "slow": 5.0}, {"slow": 5.0, "typ": 2.0}])
+def test_max_transition_just_under_ninety_percent_of_half_is_stale(tolerances):
+    assert clock_slew.check_max_transition(tolerances, 0.901) == (2.0, 1.0)
+    with pytest.raises(clock_slew.ClockSlewError, match=r"well under half .* set it to 1\.00"):
+        clock_slew.check_max_transition(tolerances, 0.899)
+
+
 @pytest.mark.parametrize("tolerances, max_transition", [
     ({}, 1.0),
     ({"typ": float("nan")}, 1.0),

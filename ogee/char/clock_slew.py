@@ -42,6 +42,10 @@ STEP_PER_RAMP = 1 / 500
 RAMP_PER_SLEW = 1 / 0.6
 
 
+# share of half the smallest tolerance under which a committed max_transition is out of date
+STALE = 0.9
+
+
 class ClockSlewError(OgeeError):
     pass
 
@@ -257,10 +261,15 @@ def check_max_transition(tolerances, max_transition):
     if not _positive(max_transition):
         raise ClockSlewError(f"CLK max_transition is not a positive number: {max_transition!r}")
     corner, smallest = min(tolerances.items(), key=lambda item: item[1])
+    listed = ", ".join(f"{name} {value:g} ns" for name, value in tolerances.items())
     if smallest < 2 * max_transition:
-        listed = ", ".join(f"{name} {value:g} ns" for name, value in tolerances.items())
         raise ClockSlewError(f"CLK max_transition {max_transition:g} ns is more than half the smallest clock slew "
                              f"tolerance, {smallest:g} ns at {corner} (tolerances: {listed})")
+    # A value well under half the tolerance is left over from an earlier layout.
+    if max_transition < STALE * smallest / 2:
+        suggestion = math.floor(smallest / 2 * 100) / 100
+        raise ClockSlewError(f"CLK max_transition {max_transition:g} ns is well under half the smallest clock slew "
+                             f"tolerance, {smallest:g} ns at {corner} (tolerances: {listed}): set it to {suggestion:.2f}")
     return smallest, smallest / 2
 
 

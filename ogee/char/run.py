@@ -1,27 +1,22 @@
 """`ogee char`: extraction, one ngspice session per corner in parallel, then every view at once."""
 
-import json
 import os
 import shutil
 import subprocess
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from ogee.cells import ROOT, drawn
+from ogee.cells import ROOT, drawn, lookup
 from ogee.char import clock_slew
 from ogee.char import corners as corner_table
 from ogee.char import spec as spec_table
 from ogee.char.library import area, liberty
 from ogee.char.measure import Plan, plan_cell
-from ogee.char.spice import SpiceError, progress
+from ogee.char.spice import progress
 from ogee.errors import OgeeError
 
 BUILD = ROOT / "build"
 CONFIG = "signoff/ogee.toml"
-# A committed max_transition under this share of half the smallest tolerance is out of date.
-STALE = 0.9
 
 
 class CharError(OgeeError):
@@ -71,7 +66,6 @@ def characterise(corner_names, cells=None, build=BUILD, extra=None):
     ours = [cell.name for cell in drawn()] if cells is None else list(cells)
     if not ours:
         raise CharError("no drawn cells to characterise")
-    from ogee.cells import lookup
     kit = sorted({lookup(name).kit_neighbour for name in ours})
     extracted = extract(ours + kit)
     specs = spec_table.load(ours + kit, extracted)
@@ -106,11 +100,7 @@ def characterise(corner_names, cells=None, build=BUILD, extra=None):
 
     tolerances = {name: outcomes[name]["values"][result] for name, result in slew_results.items()}
     if tolerances:
-        committed = specs[clock_slew.CELL].max_transition.get("CLK")
-        smallest, half = clock_slew.check_max_transition(tolerances, committed)
-        if committed < STALE * half:
-            raise CharError(f"CLK max_transition of {clock_slew.CELL} is {committed:g} ns in {spec_table.DESCRIPTION}, "
-                            f"well under half the smallest clock slew tolerance ({half:g} ns): set it to {half:.2f}")
+        clock_slew.check_max_transition(tolerances, specs[clock_slew.CELL].max_transition.get("CLK"))
 
     results = {name: plans[name].results(outcomes[name]["values"]) for name in plans}
     texts = {}

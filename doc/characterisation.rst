@@ -97,8 +97,8 @@ value, or when the value has fallen more than 10% under half the tolerance. The 
 bench of ``signoff/ogee.toml`` runs the same search at ``signoff``'s corners, and its spec row
 holds the tolerance to at least twice ``max_transition``.
 
-The figures below come from the ``ogee char --corner typ,slow`` run of 20 December 2026 on the
-tree committed with this document (``build/char/summary.json``).
+The figures below come from the ``ogee char --corner typ,slow`` run of 20 December 2026 whose
+Liberty files are committed in ``lib/`` (its ``build/char/summary.json``).
 
 =================================  ==========  ================================
 point                              tolerance   what fails first just above it
@@ -175,9 +175,9 @@ clock slew, own fast run    17      18.3 s    81.9 MB
 ==========================  ======  ========  ===========
 
 These were run on an 8-core machine with the three sessions in parallel, and the whole command
-took 547 s. In ``.ci/run`` on a clean clone limited to 2 cores, the same sessions took 546 s
-(typ), 528 s (slow) and 46 s (own fast run), and the command 552 s. The whole CI run took
-746 s: installs 11 s, pytest 38 s, the build with characterisation 556 s and ``signoff run``
-151 s. A session's memory grows with the length of its control script, about 25 kB for each
+took 547 s. In the ``.ci/run`` of commit b5e2d92 on a clean clone limited to 2 cores, the same
+sessions took 568 s (typ), 530 s (slow) and 45 s (own fast run), and the command 575 s. That
+whole CI run took 762 s: installs 11 s, pytest 35 s, the build with characterisation 579 s and
+``signoff run`` 148 s. A session's memory grows with the length of its control script, about 25 kB for each
 unrolled run, and not with the simulations: 500 runs of one block in a ``repeat`` loop peaked at
 17 MB, against 30 MB for the same 500 runs written out.

@@ -33,3 +33,25 @@ def built():
             done.add(cell)
         return root / "build"
     return build
+
+
+@pytest.fixture
+def plain_deck():
+    """Runs a plain ngspice deck in its own folder and returns its `figure NAME VALUE` lines."""
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    def run(folder, deck):
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        (folder / "deck.sp").write_text(deck)
+        output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, PDK="ihp-sg13g2")).stdout
+        values = {}
+        for line in output.splitlines():
+            if line.startswith("figure "):
+                _, name, value = line.split()
+                values[name] = float(value)
+        return values
+    return run

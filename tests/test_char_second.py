@@ -1,9 +1,7 @@
 """Second simulations of figures that signoff does not simulate again, or does so with another
 stimulus: plain decks, written apart from the characterisation, against the committed Liberty."""
 
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,20 +14,6 @@ needs_tools = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("
                                  reason="ngspice or signoff is not on PATH")
 SLOW = ROOT / "lib" / "ogee_slow_1p08V_125C.lib"
 TYP = ROOT / "lib" / "ogee_typ_1p20V_25C.lib"
-
-
-def simulate(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "deck.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2")).stdout
-    values = {}
-    for line in output.splitlines():
-        if line.startswith("figure "):
-            _, name, value = line.split()
-            values[name] = float(value)
-    return values
 
 
 def arc(path, cell, pin, related, kind):
@@ -71,13 +55,13 @@ quit
 
 
 @needs_tools
-def test_enable_from_the_rail_at_the_slowest_edge(tmp_path, netlists):
+def test_enable_from_the_rail_at_the_slowest_edge(tmp_path, netlists, plain_deck):
     library, timing = arc(SLOW, "og_tbuf_4", "Z", "TE_B", "three_state_enable")
     table = liberty.table(library, timing, "cell_rise")
     slew, load = table.index_1[-1], table.index_2[0]
     assert load == 0.001
     deck = ENABLE.format(netlist=netlists / "og_tbuf_4.spice", end_ramp=f"{2e-9 + slew / 0.6 * 1e-9:.6g}")
-    measured = simulate(tmp_path, deck)["delay"] * 1e9
+    measured = plain_deck(tmp_path, deck)["delay"] * 1e9
     assert measured == pytest.approx(table.values[-1][0], abs=max(0.002, 0.05 * abs(table.values[-1][0])))
 
 
@@ -107,13 +91,13 @@ quit
 
 @needs_tools
 @pytest.mark.parametrize("edge, a_level", [("rise", 0.0), ("fall", 1.08)])
-def test_disable_at_the_second_slew(tmp_path, netlists, edge, a_level):
+def test_disable_at_the_second_slew(tmp_path, netlists, plain_deck, edge, a_level):
     library, timing = arc(SLOW, "og_tbuf_4", "Z", "TE_B", "three_state_disable")
     table = liberty.table(library, timing, f"cell_{edge}")
     slew = table.index_1[1]
     deck = DISABLE.format(netlist=netlists / "og_tbuf_4.spice", a_level=a_level,
                           end_ramp=f"{1e-9 + slew / 0.6 * 1e-9:.6g}")
-    measured = simulate(tmp_path, deck)["delay"] * 1e9
+    measured = plain_deck(tmp_path, deck)["delay"] * 1e9
     assert measured == pytest.approx(table.values[1][0], abs=max(0.002, 0.05 * abs(table.values[1][0])))
 
 
@@ -147,10 +131,10 @@ quit
 
 
 @needs_tools
-def test_tspc_leakage_of_a_held_state(tmp_path, netlists):
+def test_tspc_leakage_of_a_held_state(tmp_path, netlists, plain_deck):
     library = liberty.read(TYP)
     cell = liberty.cell(library, "og_tspc_dff_2")
     values = {group.attribute("when"): float(group.attribute("value")) for group in cell.subgroups("leakage_power")}
-    figures = simulate(tmp_path, LEAKAGE.format(netlist=netlists / "og_tspc_dff_2.spice"))
+    figures = plain_deck(tmp_path, LEAKAGE.format(netlist=netlists / "og_tspc_dff_2.spice"))
     assert figures["q"] < 0.12
     assert figures["power"] * 1e12 == pytest.approx(values["!CLK&D&!Q"], rel=0.35)

@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 
 import pytest
 
@@ -26,7 +25,7 @@ cq Q 0 1f
 set num_threads=1
 tran 2p 4n 0 2p
 meas tran c2q trig v(clk) val=0.6 rise=2 targ v(q) val=0.6 rise=1 td=1.9n
-echo "clock-to-q $&c2q"
+echo "figure c2q $&c2q"
 quit
 .endc
 .end
@@ -34,7 +33,7 @@ quit
 
 
 @needs_tools
-def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built):
+def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built, plain_deck):
     built(CELL)
     extracted = run.extract([CELL])
     cell = spec.load([CELL], extracted)[CELL]
@@ -48,7 +47,6 @@ def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built):
     clock_full = measure.ramp(cell.constraint_slews("CLK")[0])
     data_full = measure.ramp(cell.constraint_slews("D")[0])
     centre = 2e-9 + clock_full / 2
-    lines = []
     offsets = {"settled": 0.8e-9, "earlier": setup * 1e-9 + 5e-12, "later": setup * 1e-9 - 5e-12}
     growth = {}
     for name, offset in offsets.items():
@@ -56,25 +54,8 @@ def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built):
         deck = PLAIN.format(cell=CELL, netlist=cell.netlist, clock_top=f"{0.2e-9 + clock_full:.6g}",
                             clock_down=f"{1.2e-9 + clock_full:.6g}", edge_top=f"{2e-9 + clock_full:.6g}",
                             data_start=f"{start:.6g}", data_top=f"{start + data_full:.6g}")
-        folder = tmp_path / name
-        folder.mkdir()
-        shutil.copy(measure_spiceinit(), folder / ".spiceinit")
-        (folder / "plain.sp").write_text(deck)
-        output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                                env=measure_environment()).stdout
-        line = [text for text in output.splitlines() if text.startswith("clock-to-q")][-1]
-        growth[name] = float(line.split()[-1])
+        growth[name] = plain_deck(tmp_path / name, deck)["c2q"]
     print(f"setup {setup:.4f} ns; clock-to-Q in s: {growth}")
     assert growth["earlier"] <= 1.05 * growth["settled"]
     assert growth["later"] > 1.05 * growth["settled"]
 
-
-def measure_spiceinit():
-    import os
-    from pathlib import Path
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-
-
-def measure_environment():
-    import os
-    return dict(os.environ, PDK="ihp-sg13g2")

@@ -26,10 +26,15 @@ class Corner:
         return f"mos_{self.process}"
 
     @property
-    def liberty_name(self):
+    def suffix(self):
+        """The kit's corner naming, as in typ_1p20V_25C."""
         volts = f"{self.vdd:.2f}".replace(".", "p")
         temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
-        return f"ogee_{self.name}_{volts}V_{temp}C.lib"
+        return f"{self.name}_{volts}V_{temp}C"
+
+    @property
+    def liberty_name(self):
+        return f"ogee_{self.suffix}.lib"
 
     @property
     def library(self):

@@ -17,10 +17,7 @@ class EngineError(OgeeError):
 
 
 def kit_liberty(corner, pdk_root):
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    temp = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
-    return (pdk_root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-            / f"sg13g2_stdcell_{corner.name}_{volts}V_{temp}C.lib")
+    return pdk_root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner.suffix}.lib"
 
 
 def interpolate(table, x, y=None):

@@ -4,7 +4,7 @@ import re
 from statistics import mean
 
 from ogee.cells import ROOT
-from ogee.char.logic import condition, sensitising
+from ogee.char.logic import condition, sensitising, states
 from ogee.errors import OgeeError
 
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
@@ -214,7 +214,6 @@ def cell(writer, spec, results, cell_area):
 
 
 def logic_cell(writer, spec, results):
-    from ogee.char.logic import states
     leakage(writer, results, spec, [condition(state) for state in states(list(spec.inputs))])
     loads = spec.loads
     for output, function in spec.function.items():
@@ -225,11 +224,7 @@ def logic_cell(writer, spec, results):
         writer.attribute("max_capacitance", figure(loads[-1]))
         if enable is not None:
             writer.attribute("three_state", enable.text, quoted=True)
-            rise = results[("capacitance", spec.name, output, "off", "rise", 0, 0)]
-            fall = results[("capacitance", spec.name, output, "off", "fall", 0, 0)]
-            writer.attribute("capacitance", figure((rise + fall) / 2))
-            writer.attribute("rise_capacitance", figure(rise))
-            writer.attribute("fall_capacitance", figure(fall))
+            capacitance(writer, results, spec, output, ["off"], 0)
         for pin in spec.inputs:
             arcs = sensitising(function, pin, spec.inputs, enable)
             if not arcs:
@@ -294,7 +289,6 @@ def key_state(key, cell_name, pin):
 
 
 def flop_cell(writer, spec, results):
-    from ogee.char.logic import states
     clock, data, output = spec.flop["clock"], spec.flop["data"], spec.flop["output"]
     leakage(writer, results, spec, [condition(state) for state in states([clock, data, output])])
     writer.open("ff (IQ,IQN)")

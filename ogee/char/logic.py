@@ -3,9 +3,12 @@
 import itertools
 import re
 
+from ogee import liberty
 from ogee.errors import OgeeError
 
-TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|*+()'])")
+# Liberty reads a space between two terms as AND; the cell descriptions spell every & out,
+# so a space there is taken for a typing slip.
+IMPLICIT_AND = re.compile(r"[A-Za-z0-9_)']\s+[A-Za-z_(!]")
 
 
 class LogicError(OgeeError):
@@ -13,90 +16,23 @@ class LogicError(OgeeError):
 
 
 class Function:
-    """A function such as "(!S&A0)|(S&A1)" (operators ! ' & * | + and parentheses)."""
+    """A function such as "(!S&A0)|(S&A1)", read by the project's Liberty expression reader."""
 
     def __init__(self, text):
+        if IMPLICIT_AND.search(text):
+            raise LogicError(f"function {text!r}: write & between terms")
+        try:
+            self.tree = liberty.expression(text, "function")
+        except liberty.LibertyError as error:
+            raise LogicError(str(error)) from None
         self.text = text
-        self.tokens = self._tokens(text)
-        self.position = 0
-        self.tree = self._or()
-        if self.position != len(self.tokens):
-            raise LogicError(f"function {text!r}: unexpected {self.tokens[self.position]!r}")
-        self.names = sorted({token for token in self.tokens if token[0].isalpha() or token[0] == "_"})
-
-    @staticmethod
-    def _tokens(text):
-        tokens, position = [], 0
-        text = text.rstrip()
-        while position < len(text):
-            match = TOKEN.match(text, position)
-            if not match:
-                raise LogicError(f"function {text!r}: cannot read {text[position:]!r}")
-            tokens.append(match.group(1))
-            position = match.end()
-        if not tokens:
-            raise LogicError("empty function")
-        return tokens
-
-    def _peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def _take(self):
-        token = self._peek()
-        if token is None:
-            raise LogicError(f"function {self.text!r}: ends early")
-        self.position += 1
-        return token
-
-    def _or(self):
-        terms = [self._and()]
-        while self._peek() in ("|", "+"):
-            self._take()
-            terms.append(self._and())
-        return ("or", terms) if len(terms) > 1 else terms[0]
-
-    def _and(self):
-        factors = [self._not()]
-        while self._peek() in ("&", "*"):
-            self._take()
-            factors.append(self._not())
-        return ("and", factors) if len(factors) > 1 else factors[0]
-
-    def _not(self):
-        if self._peek() == "!":
-            self._take()
-            node = ("not", self._not())
-        else:
-            node = self._atom()
-        while self._peek() == "'":
-            self._take()
-            node = ("not", node)
-        return node
-
-    def _atom(self):
-        token = self._take()
-        if token == "(":
-            node = self._or()
-            if self._take() != ")":
-                raise LogicError(f"function {self.text!r}: missing )")
-            return node
-        if not (token[0].isalpha() or token[0] == "_"):
-            raise LogicError(f"function {self.text!r}: unexpected {token!r}")
-        return ("name", token)
+        self.names = sorted(liberty.names(self.tree))
 
     def __call__(self, values):
-        return self._evaluate(self.tree, values)
-
-    def _evaluate(self, node, values):
-        kind, body = node
-        if kind == "name":
-            if body not in values:
-                raise LogicError(f"function {self.text!r}: no value for {body}")
-            return bool(values[body])
-        if kind == "not":
-            return not self._evaluate(body, values)
-        results = [self._evaluate(child, values) for child in body]
-        return all(results) if kind == "and" else any(results)
+        missing = [name for name in self.names if name not in values]
+        if missing:
+            raise LogicError(f"function {self.text!r}: no value for {', '.join(missing)}")
+        return bool(liberty.evaluate(self.tree, values))
 
 
 def states(names):

@@ -15,7 +15,7 @@ FLOPS = ("og_tspc_dff_2", "og_msdff_2")
 REFERENCE_FLOP = "sg13g2_dfrbpq_2"
 
 
-def flop_figures(results, spec, corner_name):
+def flop_figures(results, spec):
     """Clock-to-Q of both edges at the comparison point, and setup and hold at the sharpest slews."""
     clock = spec.flop["clock"]
     i, j = spec.comparison(clock)
@@ -53,10 +53,10 @@ def main(corner_names, cells=None, build=BUILD):
         library = reader.read(engine.kit_liberty(corner, pdk_root))
         rows = engine.comparisons(results[corner.name], specs, kit_cells, library)
         check = engine.summary(rows)
-        flops = {name: flop_figures(results[corner.name], specs[name], corner.name)
+        flops = {name: flop_figures(results[corner.name], specs[name])
                  for name in FLOPS if name in specs and specs[name].flop}
         if REFERENCE_FLOP in specs:
-            flops[f"{REFERENCE_FLOP} (ours)"] = flop_figures(results[corner.name], specs[REFERENCE_FLOP], corner.name)
+            flops[f"{REFERENCE_FLOP} (ours)"] = flop_figures(results[corner.name], specs[REFERENCE_FLOP])
             flops[f"{REFERENCE_FLOP} (kit Liberty)"] = kit_flop_figures(library, specs[REFERENCE_FLOP])
         summary["corners"][corner.name] = {
             "session": sessions[corner.name],

@@ -12,6 +12,7 @@ MACRO og_msdff_2
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.775 1.5 2.045 1.9 ;
@@ -21,6 +22,8 @@ MACRO og_msdff_2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.605 1.79 1.105 2.09 ;
@@ -29,6 +32,7 @@ MACRO og_msdff_2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.015 0.55 8.305 3.21 ;

@@ -12,6 +12,8 @@ MACRO og_mux2_2
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.295 2.14 1.6 2.3 ;
@@ -21,6 +23,8 @@ MACRO og_mux2_2
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.13 1.12 2.39 1.28 ;
@@ -31,6 +35,8 @@ MACRO og_mux2_2
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3484 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.57 1.07 0.815 1.33 ;
@@ -42,6 +48,7 @@ MACRO og_mux2_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.695 1.33 3.94 2.09 ;

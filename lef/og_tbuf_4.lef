@@ -12,6 +12,8 @@ MACRO og_tbuf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.615 1.72 5.905 2.09 ;
@@ -20,6 +22,8 @@ MACRO og_tbuf_4
   PIN TE_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7202 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.815 1.72 1.105 2.09 ;
@@ -28,6 +32,7 @@ MACRO og_tbuf_4
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.695 0.86 3.985 1.7 ;

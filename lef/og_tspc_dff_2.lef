@@ -12,6 +12,8 @@ MACRO og_tspc_dff_2
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.195 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.98 0.625 2.38 ;
@@ -20,6 +22,8 @@ MACRO og_tspc_dff_2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2886 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.255 1.98 2.545 2.38 ;
@@ -28,6 +32,7 @@ MACRO og_tspc_dff_2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.135 0.55 5.425 3.23 ;

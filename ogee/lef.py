@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout import kit, template
-from ogee import cells
+from ogee import antenna, cells
 from ogee.cdl import check_ports, read as read_cdl
 from ogee.errors import OgeeError
 from ogee.files import install
@@ -58,6 +58,9 @@ def abstract(name, gds, subckt):
         taken.add(index)
         pins.append((port, _direction(name, port, subckt), _rectangles(name, "Metal1", [nets[index]])))
 
+    # gate and diffusion on each signal pin, for the router's antenna check and repair
+    figures = antenna.figures(name, layout, top, subckt, [port for port in subckt.ports if port not in POWER])
+
     # everything else is an obstruction
     obstructions = []
     for layer in STACK:
@@ -68,7 +71,7 @@ def abstract(name, gds, subckt):
         if polygons:
             obstructions.append((layer, _rectangles(name, layer, polygons)))
 
-    return _format(name, width, height, pins, obstructions)
+    return _format(name, width, height, pins, figures, obstructions)
 
 
 def _read(name, gds):
@@ -184,7 +187,20 @@ def _rect_lines(boxes, indent):
     return [f"{indent}RECT {' '.join(_um(value) for value in box)} ;" for box in boxes]
 
 
-def _format(name, width, height, pins, obstructions):
+def antenna_lines(figures):
+    """The antenna lines of one pin, in the kit's order and indentation (sg13g2_stdcell.lef).
+
+    A pin with diffusion gets ANTENNADIFFAREA, a pin with gate ANTENNAMODEL OXIDE1 and ANTENNAGATEAREA,
+    and a pin with both, as the kit's sg13g2_sighold SH, gets the diffusion first."""
+    lines = []
+    if figures.diffusion:
+        lines.append(f"    ANTENNADIFFAREA {antenna.um2(figures.diffusion)} LAYER Metal1 ;")
+    if figures.gate:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {antenna.um2(figures.gate)} LAYER Metal1 ;"]
+    return lines
+
+
+def _format(name, width, height, pins, figures, obstructions):
     lines = [
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
@@ -202,6 +218,8 @@ def _format(name, width, height, pins, obstructions):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        if port in figures:
+            lines += antenna_lines(figures[port])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += _rect_lines(boxes, "        ")
         lines += ["    END", f"  END {port}"]

@@ -15,6 +15,8 @@ CASES = Path(__file__).parent / "cases"
 
 # A small cell drawn under a name of the cell table (write_lef looks the cell up first).
 # The internal net runs from one Metal1 stub over Via1 and an L-shaped Metal2 strap to another.
+# A reaches a gate through its Cont on GatPoly, X a drain of 0.4 um by 0.6 um through its Cont on Activ,
+# so that each pin carries the device that its antenna figure needs.
 STRAP_NAME = "og_clkbuf_8"
 STRAP_BOXES = [
     ("prBoundary.boundary", 0, 0, 1.92, 3.78),
@@ -29,6 +31,10 @@ STRAP_BOXES = [
     ("Via1", 1.125, 2.455, 1.315, 2.645),
     ("Metal2", 0.55, 1.0, 1.36, 1.3),
     ("Metal2", 1.08, 1.0, 1.36, 2.7),
+    ("GatPoly", 0.12, 0.96, 1.0, 1.2),
+    ("Activ", 0.5, 0.5, 0.95, 1.6),
+    ("Activ", 1.45, 1.8, 1.85, 2.4),
+    ("Cont", 1.59, 2.0, 1.75, 2.16),
 ]
 STRAP_LABELS = {"A": (0.25, 1.8), "X": (1.67, 1.8), "VDD": (0.96, 3.78), "VSS": (0.96, 0)}
 
@@ -241,12 +247,20 @@ def _garbled_cdl(root, dff_gds):
     shutil.copy(CASES / "lef_garbled.cdl", root / "build" / "netlist" / "og_tspc_dff_2.cdl")
 
 
+def _clk_without_device(root, dff_gds):
+    shutil.copy(dff_gds, root / "build" / "gds")
+    lines = (CASES / "lef_og_tspc_dff_2.cdl").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not (line.startswith("M") and " CLK " in line)]
+    (root / "build" / "netlist" / "og_tspc_dff_2.cdl").write_text("".join(kept))
+
+
 @pytest.mark.parametrize("cell, setup, message", [
     ("nokit_cell", None, "unknown cell 'nokit_cell'"),
     ("og_tspc_dff_2", _missing_gds, "missing layout .*og_tspc_dff_2.gds"),
     ("og_tspc_dff_2", _missing_cdl, "missing netlist .*og_tspc_dff_2.cdl"),
     ("og_tspc_dff_2", _garbled_cdl, "og_tspc_dff_2.cdl:5: a MOS device needs four nets"),
     ("og_tspc_dff_2", _unlabelled_q, "port Q has no Metal1.text label"),
+    ("og_tspc_dff_2", _clk_without_device, "pin CLK: no device of the netlist has its gate, source or drain"),
 ])
 def test_command_fault(tmp_path, monkeypatch, capsys, dff_gds, cell, setup, message):
     monkeypatch.setattr(cells, "ROOT", tmp_path)

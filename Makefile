@@ -7,14 +7,29 @@ export PDK := ihp-sg13g2
 
 DRAWN = $(shell $(OGEE) drawn)
 
-.PHONY: library cells netlists layouts lefs char views test pytest signoff pending clean
+.PHONY: install library cells netlists layouts lefs char views test pytest signoff pending clean
 
 library: cells char
+
+# The Python package and its pinned dependencies, installed into $(PYTHON)'s environment when
+# pyproject.toml is newer than the stamp, or when the package or a dependency is missing there.
+INSTALLED := build/.installed
+HAS_PACKAGE := $(shell $(PYTHON) -c "import importlib.metadata as m, importlib.util as u; \
+	m.version('ogee-prescale'); print(all(u.find_spec(n) for n in ('klayout', 'pytest')))" 2>/dev/null)
+ifneq ($(HAS_PACKAGE),True)
+.PHONY: $(INSTALLED)
+endif
+
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@mkdir -p $(@D) && touch $@
 
 # What a layout change rebuilds; the planted faults build this much.
 cells: lefs
 
-netlists:
+netlists: $(INSTALLED)
 	$(OGEE) netlist $(DRAWN)
 
 layouts: netlists
@@ -27,23 +42,23 @@ char: lefs
 	$(OGEE) char --corner typ,slow
 
 # Committed views are refreshed by hand after `make library`, never by CI.
-views:
+views: $(INSTALLED)
 	mkdir -p lef lib verilog
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; done
 	cp build/lib/ogee_*.lib lib/
 
 TIMED := tools/timed
 
-test:
+test: $(INSTALLED)
 	@$(TIMED) pytest $(MAKE) --no-print-directory pytest
 	@$(TIMED) build $(MAKE) --no-print-directory library
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 
-pytest:
+pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 # The whole sign-off; its verdict is the target's status, after the open items are printed.
-signoff:
+signoff: $(INSTALLED)
 	@status=0; $(SIGNOFF) run signoff/ogee.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

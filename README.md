@@ -18,14 +18,14 @@ Everything not built yet, and every figure not met yet, is listed in `signoff/pe
 
 ## Setting up
 
-The machine needs the tools of the flow on PATH (xschem, KLayout, Magic, Netgen, ngspice), the kit under `PDK_ROOT` and the sign-off command `signoff`, which the project needs and does not ship. Then:
+The machine needs on PATH the tools of the flow (xschem, KLayout, Magic, Netgen and ngspice), the sign-off command `signoff`, which the project needs and does not ship, `make`, `patch`, and Python 3.11 with pip. The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). Then, from the project's root:
 
 ```sh
-python3 -m pip install -e '.[test]'
-export PDK=ihp-sg13g2
 make library    # netlists, layouts, LEF, then Liberty and Verilog from ogee char, into build/
 make test       # pytest, the build, then `signoff run signoff/ogee.toml` whole, then signoff/pending
 ```
+
+The Makefile sets `PDK=ihp-sg13g2` itself, and installs the Python package with its pinned dependencies (`python3 -m pip install -e '.[test]'`) into the environment of `python3` when the package or a dependency is missing there, or when `pyproject.toml` has changed since the stamp `build/.installed`. `make install` does only that step. Another interpreter is taken with `make PYTHON=...`.
 
 `make test` fails when `signoff` fails. Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -41,6 +41,7 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `ogee verify --all` | `signoff run signoff/ogee.toml --only drc,abutment,lvs`, passed through |
 | `ogee char --corner typ,slow` | extraction, one ngspice session per corner, Liberty in `build/lib/` and Verilog in `build/verilog/` |
 | `ogee drawn` | lists the cells whose schematic and generator both exist |
+| `make install` | the Python package with its pinned dependencies, when missing or older than `pyproject.toml` (every target below runs it first) |
 | `make cells` | netlists, layouts and LEF only, without characterisation |
 | `make views` | copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` (never run by CI) |
 
@@ -48,7 +49,7 @@ An unknown cell, a missing schematic or netlist, or a garbled netlist stops a co
 
 ## Layout
 
-Generators in `layout/` draw with `klayout.db` on the kit's layers, found by name in the kit's KLayout layer properties, and take every rule value by name from the kit's rule table (`Gat_a`, `Cnt_f` and so on). The row template in `layout/template.py` is generated from the kit's own cells by `tools/read_template.py`, and a test rereads the kit and compares. The committed LEF abstracts are written from the built GDS and must equal what CI rebuilds.
+Generators in `layout/` draw with `klayout.db` on the kit's layers, found by name in the kit's KLayout layer properties, and take every rule value by name from the kit's rule table (`Gat_a`, `Cnt_f` and so on). The row template in `layout/template.py` is generated from the kit's own cells by `tools/read_template.py`, and a test rereads the kit and compares. The committed LEF abstracts are written from the built GDS and must equal what CI rebuilds. Each signal pin carries the kit's antenna figures on Metal1: ANTENNAGATEAREA under ANTENNAMODEL OXIDE1 for the gates that the netlist puts on it (W x L), and ANTENNADIFFAREA for the source and drain Activ that its net reaches in the layout. The same computation on the kit's own sg13g2_inv_1, sg13g2_mux2_2 and sg13g2_dfrbpq_2 gives the figures of the kit's LEF, which a test checks pin by pin.
 
 ## Characterisation
 

@@ -43,6 +43,11 @@ def _char(args):
     return report.main(corners, args.cells or None)
 
 
+def _toggle(args):
+    from ogee.bench import toggle
+    return toggle.command(args.cell, args.corner, simulate=args.simulate, divider=args.div2)
+
+
 def _drawn(args):
     from ogee.cells import drawn
     print(" ".join(cell.name for cell in drawn()))
@@ -74,6 +79,14 @@ def main(argv=None):
     command.add_argument("--corner", default="typ,slow", help="corners by name, comma-separated (default typ,slow)")
     command.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every drawn cell)")
     command.set_defaults(run=_char)
+
+    command = commands.add_parser("toggle", help="highest divide-by-2 clock of a flop, extracted")
+    command.add_argument("cell", metavar="CELL")
+    command.add_argument("--div2", action="store_true", help="the divide-by-2 bench (the only one)")
+    command.add_argument("--corner", default="typ", help="a corner by name (default typ)")
+    command.add_argument("--simulate", action="store_true",
+                         help="run the search here instead of reading the last signoff run")
+    command.set_defaults(run=_toggle)
 
     command = commands.add_parser("drawn", help="list the cells whose schematic and generator exist")
     command.set_defaults(run=_drawn)

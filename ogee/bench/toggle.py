@@ -94,6 +94,36 @@ def compare(point, tspc_path, kit_path, inverter_path, folder, report=None):
     return {f"{TSPC}_ghz": found[TSPC], f"{KIT}_ghz": found[KIT], "tspc_over_kit": found[TSPC] / found[KIT]}
 
 
+# the spec table's rows that carry each flop's figure
+ROWS = {TSPC: "toggle_tspc_ghz", KIT: "toggle_kit_ghz"}
+FLOPS = (TSPC, "og_msdff_2", KIT)
+
+
+def command(cell, corner_name, simulate=False, divider=True, report=None):
+    """`ogee toggle`: a flop's highest divide-by-2 clock in GHz at a corner, read or simulated."""
+    from ogee.bench import values
+    from ogee.cells import ROOT
+    from ogee.char import corners
+
+    if not divider:
+        raise sim.BenchError("only the divide-by-2 bench exists: pass --div2")
+    if cell not in FLOPS:
+        raise sim.BenchError(f"{cell} is not a flop of the toggle bench ({', '.join(FLOPS)})")
+    corner = corners.select([corner_name])[0]
+    if simulate:
+        point = sim.Point.own(corner.name, corner.process, corner.vdd, corner.temp)
+        folder = ROOT / "build" / "bench" / "toggle" / cell / corner.name
+        found = highest(point, cell, sim.netlist(cell), sim.netlist(flop.INVERTER), folder, report or log)
+        ghz, source = found.passing / 1e9, f"simulated in {folder}"
+    else:
+        if cell not in ROWS:
+            raise sim.BenchError(f"signoff's toggle bench measures {' and '.join(ROWS)} only: "
+                                 f"pass --simulate for {cell}")
+        ghz, source = values.figure(ROWS[cell], corner.name), f"from {values.VALUES}"
+    print(f"{cell} divide-by-2 at {corner.name}: {ghz:.4f} GHz ({source})")
+    return 0
+
+
 def log(message):
     print(f"toggle: {message}", file=sys.stderr, flush=True)
 

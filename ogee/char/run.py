@@ -6,6 +6,7 @@ import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from ogee.bench.flop import INVERTER
 from ogee.cells import ROOT, drawn, lookup
 from ogee.char import clock_slew
 from ogee.char import corners as corner_table
@@ -67,7 +68,8 @@ def characterise(corner_names, cells=None, build=BUILD, extra=None):
     if not ours:
         raise CharError("no drawn cells to characterise")
     kit = sorted({lookup(name).kit_neighbour for name in ours})
-    extracted = extract(ours + kit)
+    # the benches' kit inverter is extracted beside the cells
+    extracted = extract(ours + kit + [INVERTER])
     specs = spec_table.load(ours + kit, extracted)
     areas = {name: area(name) for name in ours}
 

@@ -55,3 +55,16 @@ def plain_deck():
                 values[name] = float(value)
         return values
     return run
+
+
+@pytest.fixture(scope="session")
+def extracted(built):
+    """signoff extract of the named cells into build/extracted, building our own cells first."""
+    from ogee.char import run
+
+    def extract(*cells):
+        for cell in cells:
+            if cell.startswith("og_"):
+                built(cell)
+        return run.extract(list(cells))
+    return extract

@@ -107,11 +107,12 @@ def plain_periods(plain_deck, folder, frequency):
     return plain_deck(folder, deck)["periods"]
 
 
-def test_toggle_limit_against_fixed_frequency_runs(tmp_path, plain_deck):
+def test_toggle_limit_against_fixed_frequency_runs(tmp_path, plain_deck, extracted):
     """The search's limit at typ, then plain decks 3% below and above it.
 
     Below, 64 output periods span 128 clock periods; above, they don't, or Q stops crossing and
     a failed measurement leaves both times at 0."""
+    extracted(toggle.TSPC, flop.INVERTER)
     point = sim.Point.own("typ", "tt", 1.2, 25)
     found = toggle.highest(point, toggle.TSPC, sim.netlist(toggle.TSPC), sim.netlist(flop.INVERTER),
                            tmp_path / "search").passing

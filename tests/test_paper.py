@@ -236,8 +236,18 @@ def signoff_environment(monkeypatch, folder, corner, process, vdd, temp):
     header.write_text(f"* {corner}\n.lib {models / 'cornerMOSlv.lib'} mos_{process}\n.temp {temp}\n")
     for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header), ("SIGNOFF_CORNER", corner),
                         ("SIGNOFF_VDD", vdd), ("SIGNOFF_TEMP", temp),
-                        ("SIGNOFF_NETLIST", sim.netlist(paper.TSPC))):
+                        ("SIGNOFF_NETLIST", sim.EXTRACTED / f"{paper.TSPC}.spice")):
         monkeypatch.setenv(name, str(value))
+
+
+def test_bench_without_its_netlist_or_environment_fails(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path, "typ", "tt", 1.2, 25)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "gone.spice"))
+    assert paper.bench() == 1
+    assert "gone.spice: signoff's netlist of og_tspc_dff_2 is missing" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert paper.bench() == 2
+    assert "has no SIGNOFF_DIR" in capsys.readouterr().err
 
 
 @needs_tools

@@ -43,7 +43,7 @@ def clock(frequency):
     return flop.Clock(period, SLEW, period / 2)
 
 
-# Times carry 15 digits, because at 10 kHz nine leave a 42 ps ramp 1 ps out.
+# Times carry 15 digits, because at 10 kHz nine round the corners of a 42 ps ramp to whole ps.
 def pwl(name, node, points):
     return f"{name} {node} 0 pwl({' '.join(f'{when:.15g} {number(value)}' for when, value in points)})"
 
@@ -202,12 +202,15 @@ def bench():
     try:
         point = sim.Point.from_signoff()
         folder = Path(os.environ["SIGNOFF_DIR"]) / "paper"
-        paths = {TSPC: Path(os.environ["SIGNOFF_NETLIST"]), STATIC: sim.netlist(STATIC)}
+        tspc = Path(os.environ["SIGNOFF_NETLIST"])
+        if not tspc.is_file():
+            raise PaperError(f"{tspc}: signoff's netlist of {TSPC} is missing")
+        paths = {TSPC: tspc, STATIC: sim.netlist(STATIC)}
         figures = measure(point, paths, sim.netlist(flop.INVERTER), folder, log)
     except KeyError as error:
         log(f"signoff's bench environment has no {error.args[0]}")
         return 2
-    except OgeeError as error:
+    except (OgeeError, OSError) as error:
         log(str(error))
         return 1
     for name, value in figures.items():

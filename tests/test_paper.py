@@ -36,7 +36,7 @@ def drawn(rise=40e-12, fall=70e-12, cycles=paper.CYCLES, invert=False, first=Non
     """CLK, D and Q of a flop at 500 MHz, drawn as straight segments.
 
     Q crosses half supply `rise` or `fall` after CLK does. invert makes Q follow !D, first
-    holds Q at that value through cycle 0, dip=(cycle, volts) pulls Q to a level for 20 ps in
+    holds Q at that value through cycle 0, dip=(cycle, volts) pulls Q to a level in a 40 ps spike in
     the middle of a cycle, and data_offset moves every D edge to that time after a rising edge."""
     ramp, period = EDGE.ramp, EDGE.period
     clock = [(0, 0)]

@@ -132,6 +132,8 @@ def test_instance_connects_ports_by_name(tmp_path):
         sim.instance("x1", "sg13g2_dfrbpq_2", path, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "VDD", "VSS": "VSS"})
     with pytest.raises(sim.BenchError, match="no .subckt"):
         sim.instance("x1", "og_none", path, {})
+    with pytest.raises(sim.BenchError, match="cannot read"):
+        sim.instance("x1", "og_none", tmp_path / "none.spice", {})
 
 
 def test_signoff_environment_must_be_whole():

@@ -70,7 +70,11 @@ def netlist(cell, folder=EXTRACTED):
 
 def ports(path, cell):
     """The port order of a cell's .subckt line."""
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the netlist of {cell}: {error.strerror}") from None
+    for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return tuple(words[2:])

@@ -43,6 +43,17 @@ def _char(args):
     return report.main(corners, args.cells or None)
 
 
+def _hold_floor(args):
+    from ogee.bench import hold_floor
+
+    def progress(message):
+        print(f"ogee hold-floor: {message}", file=sys.stderr, flush=True)
+
+    names = [name.strip() for value in args.corner or [] for name in value.split(",") if name.strip()]
+    hold_floor.show(args.cell, names, args.simulate, report=progress)
+    return 0
+
+
 def _drawn(args):
     from ogee.cells import drawn
     print(" ".join(cell.name for cell in drawn()))
@@ -74,6 +85,15 @@ def main(argv=None):
     command.add_argument("--corner", default="typ,slow", help="corners by name, comma-separated (default typ,slow)")
     command.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every drawn cell)")
     command.set_defaults(run=_char)
+
+    command = commands.add_parser("hold-floor", help="lowest clock at which a TSPC flop's floating nodes hold, "
+                                                     "from the last signoff run or simulated")
+    command.add_argument("cell", metavar="CELL")
+    command.add_argument("--corner", action="append", metavar="NAME",
+                         help="typ, slow, typ_hot or fast_hot, repeated or comma-separated (default: all)")
+    command.add_argument("--simulate", action="store_true",
+                         help="run the search here, in build/bench/hold_floor/CELL/CORNER")
+    command.set_defaults(run=_hold_floor)
 
     command = commands.add_parser("drawn", help="list the cells whose schematic and generator exist")
     command.set_defaults(run=_drawn)

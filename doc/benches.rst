@@ -45,14 +45,20 @@ A run passes when all of the following hold over the 8 checked cycles:
   its last value in the divider). It crosses half supply exactly once in a cycle whose value
   changes and never otherwise, and stays within 10% of the supply of its rail from the falling
   edge to the next rising edge.
-* Every floating span of X, Y and QN starts within 10% of a rail and stays within 10% of that rail
-  to its end. A span is the stretch of time points at which CLK and the node's other signal both
-  sit below 10% or above 90% of the supply, so the clock ramps are left out, and a falling-edge
-  droop on QN is already in its starting value. A node driven past its rail (X kicked to -0.15 V
-  when D falls, for example) counts as at that rail.
+* Every floating span of X, Y and QN stays within 10% of the supply of the level it started at,
+  towards the other rail. A span is the stretch of time points at which CLK and the node's other
+  signal both sit below 10% or above 90% of the supply, so the clock ramps are left out, and it is
+  judged from 1 ns after it opens. In that first nanosecond the edge still couples charge into the
+  node (at the slow corner Y fell 0.1 V in the first 0.4 ns of a span). A node driven past its
+  rail (X kicked to -0.15 V when D falls, for example) counts as at that rail.
 
 When several nodes fail, the verdict names the one that left its rail after the shortest time
 afloat, which is the node that sets the floor.
+
+The charge that a node loses at the edge, before it starts to float, is not leakage and does not
+move the floor. It is a node rule of its own: the bench reports, at its first and fastest run, the
+largest distance of X, Y or QN from its rail at the start of a span (``float_start_pct``), and a
+spec row holds it to 10% of the supply.
 
 Search
 ~~~~~~
@@ -72,6 +78,8 @@ figure                 meaning
 ``floor_khz``          the higher of the two patterns' floors, in kHz
 ``divider_floor_khz``  the divide-by-2's own floor
 ``pattern_floor_khz``  the driven pattern's own floor
+``float_start_pct``    largest distance of X, Y or QN from its rail as a span starts, at
+                       200 MHz, in % of the supply (greater of the two patterns)
 =====================  ===============================================================
 
 Points
@@ -122,38 +130,42 @@ t = C x 0.1 x VDD / I, and the floor is f = 1 / (2 t), because the node floats f
   point with CLK and D held where the node floats.
 
 We check QN floating low, after a sampled 1 with CLK low. It is the node that fails first in the
-pattern at fast_hot. The hand figure must lie within a factor of 1.4 of the bench's pattern floor
-either way, so an error of 2 in C or I fails the test. In the runs of 20 December 2026 in the hold
-worktree:
+pattern at slow and at fast_hot. The hand figure must lie within a factor of 1.4 of the bench's
+pattern floor either way, so an error of 2 in C or I fails the test. The C and I below are from
+the runs of the hand calculation on 20 December 2026, and the bench floors from the
+``ogee hold-floor og_tspc_dff_2 --simulate`` run of the same day.
 
-========  =======  ========  ==========  =================  ==================================
+========  =======  ========  ==========  =================  ===============
 point     C (fF)   I (nA)    hand floor  bench, pattern     hand over bench
-========  =======  ========  ==========  =================  ==================================
-slow      5.91     0.339     265 kHz     none, see below    (test kept as a listed miss)
+========  =======  ========  ==========  =================  ===============
+slow      5.91     0.339     265 kHz     245 kHz            1.08
 fast_hot  6.18     13.3      8.17 MHz    7.04 MHz           1.16
-========  =======  ========  ==========  =================  ==================================
+========  =======  ========  ==========  =================  ===============
 
 Results
 ~~~~~~~
 
-In the runs of 20 December 2026 in the hold worktree, on the extracted og_tspc_dff_2, the bench
-fails at its first point, 200 MHz, at every point, so it gives no floor. The failures come from
-charge that the nodes lose at the clock edges and not from leakage, so they are the same at any
-frequency.
+From ``ogee hold-floor og_tspc_dff_2 --simulate`` on 20 December 2026, on the extracted
+og_tspc_dff_2 (fast_hot is our own point):
 
-========  ===============================================  ====================================
-point     divider at 200 MHz                               pattern at 200 MHz
-========  ===============================================  ====================================
-typ       Y starts floating at 1.025 V (85%)               X starts floating at 0.935 V (78%)
-slow      Y starts at 0.989 V (92%) and falls to 0.878 V   X starts floating at 0.813 V (75%)
-typ_hot   Y starts floating at 1.173 V (89%)               Y starts floating at 1.180 V (89%)
-fast_hot  QN starts floating low at 0.382 V (29%)          passes, floor 7.04 MHz in 16 trials
-========  ===============================================  ====================================
+========  ==========  =========  =========  =============  ===========  ====================
+point     floor       divider    pattern    edge loss      trials       node that sets it
+========  ==========  =========  =========  =============  ===========  ====================
+typ       43.8 kHz    43.3 kHz   43.8 kHz   20.9%          31 and 31    QN floating low
+slow      285 kHz     285 kHz    245 kHz    24.0%          25 and 26    QN floating low
+typ_hot   2.57 MHz    2.57 MHz   1.39 MHz   10.1%          19 and 21    QN floating low
+fast_hot  41.1 MHz    41.1 MHz   7.04 MHz   30.3%          11 and 16    Q in the divider
+========  ==========  =========  =========  =============  ===========  ====================
 
-A high X loses about a fifth of the supply at the rising edge, while Y discharges under it. About
-half of that comes through the 0.39 fF of extracted wiring between x and y: with that capacitor
-taken out of the netlist, X starts at 88% of the supply at typ. A high Y loses 10% to 15% at the
-rising edge, and in the divider some more when D falls and kicks X below ground. At fast_hot the
-divide-by-2 meets a falling edge with D low, so X rises through the stage-one PMOS while the
-stage-two NMOS on CLK still conducts. Y dips to 0.74 V, PMOS Y conducts, and the low QN starts
-its floating span at 0.38 V. Each of these searches took 1 to 2 s.
+The edge loss is over 10% at every point, so the cell misses that node rule (it stands in
+``signoff/pending``). A high X loses about a fifth of the supply at the rising edge, while Y
+discharges under it. About half of that comes through the 0.39 fF of extracted wiring between x
+and y: with that capacitor taken out of the netlist, X starts at 88% of the supply at typ. A high
+Y loses 10% to 15% at the rising edge, as QN falls under it, and in the divider some more when D
+falls and kicks X below ground.
+
+At fast_hot the divide-by-2 meets a falling edge with D low, so X rises through the stage-one
+PMOS while the stage-two NMOS on CLK still conducts. Y dips to 0.74 V, PMOS Y conducts, and the
+low QN starts its span at 0.40 V. From there it leaks up far enough within a few tens of ns that Q
+leaves 10% of VDD, which sets the divider's floor at 41 MHz, six times the driven pattern's.
+The four points took 75 s of wall time together, the two patterns of each point side by side.

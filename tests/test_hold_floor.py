@@ -115,20 +115,40 @@ def test_floating_node_just_inside_and_just_past_ten_percent(pattern, node, cycl
     past = check(ideal(pattern, ramp_in(node, cycle, 0.101, rising)), pattern)
     assert not past
     assert f"{hold_floor.NODE_NAMES[node]} floats from" in past.reason
-    assert "more than 10% from " + ("VSS" if rising else "VDD") in past.reason
+    assert "more than 10% of the supply towards " + ("VDD" if rising else "VSS") in past.reason
 
 
-@pytest.mark.parametrize("start, passes", [(0.905, True), (0.895, False), (0.5, False)])
-def test_node_that_starts_floating_off_its_rail(start, passes):
+@pytest.mark.parametrize("start", [0.905, 0.895, 0.5])
+def test_edge_loss_is_reported_and_leakage_judged_from_where_the_node_starts(start):
     span = (CLOCK.rise(4) + CLOCK.ramp, CLOCK.fall(4))
 
     def kicked(name, when, value):
         return start * VDD if name == "v(xdut.y)" and span[0] <= when <= span[1] else value
 
     verdict = check(ideal("pattern", kicked), "pattern")
-    assert bool(verdict) is passes
-    if not passes:
-        assert verdict.reason.startswith(f"Y starts floating at {start * VDD:.3f} V")
+    assert verdict, verdict.reason
+    assert verdict.start_loss == pytest.approx((1 - start) * VDD)
+    assert verdict.start_where.startswith(f"Y starts floating at {start * VDD:.3f} V")
+
+
+def test_leakage_from_a_node_that_starts_low_just_inside_and_past_ten_percent():
+    span = (CLOCK.rise(4) + CLOCK.ramp, CLOCK.fall(4))
+
+    def kicked_and_leaking(amount):
+        def change(name, when, value):
+            if name != "v(xdut.y)" or not span[0] <= when <= span[1]:
+                return value
+            return VDD * (0.8 - amount * (when - span[0]) / (span[1] - span[0]))
+        return change
+
+    assert check(ideal("pattern", kicked_and_leaking(0.099)), "pattern")
+    assert not check(ideal("pattern", kicked_and_leaking(0.101)), "pattern")
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.05), (0.05, 0.12)])
+def test_greater_edge_loss_of_the_two_patterns_is_reported(first, second):
+    found = hold_floor.figures({"divider": 2e5, "pattern": 1e5}, {"divider": first * VDD, "pattern": second * VDD}, VDD)
+    assert found["float_start_pct"] == pytest.approx(12)
 
 
 @pytest.mark.parametrize("y_amount, qn_amount, named", [(0.15, 0.3, "QN"), (0.3, 0.15, "Y")])
@@ -160,7 +180,7 @@ def test_windows_skip_the_clock_ramps_and_spans_begun_earlier():
     spans = hold_floor.windows(wave, "v(xdut.qn)", VDD, CLOCK.rise(2), CLOCK.rise(10))
     assert len(spans) == 8
     for cycle, (first, last) in zip(range(2, 10), spans):
-        assert CLOCK.fall(cycle) < first <= CLOCK.fall(cycle) + CLOCK.ramp
+        assert CLOCK.fall(cycle) + hold_floor.EDGE_SETTLE < first <= CLOCK.fall(cycle) + CLOCK.ramp + hold_floor.EDGE_SETTLE
         assert CLOCK.rise(cycle + 1) <= last < CLOCK.rise(cycle + 1) + CLOCK.ramp
     # the QN span of cycle 1 runs into edge 2 and is left out
     later = hold_floor.windows(wave, "v(xdut.qn)", VDD, CLOCK.fall(1) + CLOCK.ramp + 1e-9, CLOCK.rise(3))
@@ -559,8 +579,5 @@ def test_hand_floor_of_qn_at_our_fast_hot_point(extracted, tmp_path, plain_deck)
 
 
 @needs_tools
-@pytest.mark.xfail(strict=True, raises=search.SearchError,
-                   reason="at slow the bench fails at its first point, 200 MHz: X starts floating high at "
-                          "0.81 V after the rising edge, so the bench has no floor to compare")
 def test_hand_floor_of_qn_at_slow(extracted, tmp_path, plain_deck):
     compare(extracted, SLOW, tmp_path, plain_deck)

@@ -55,6 +55,11 @@ CELLS = ("og_tspc_dff_2", "og_tspc_dff_4", "og_tspc_dffr_2")
 HOT = (1.32, 125.0)
 FAST_HOT = ("fast_hot", "ff", 1.32, 125.0)
 
+# A span is judged from this long after its clock and gate have settled. The edge still couples
+# charge into the node for a few hundred ps (Y moved 0.1 V in the first 0.4 ns of a span at the
+# slow corner), and that charge belongs to the edge loss, not to leakage.
+EDGE_SETTLE = 1e-9
+
 PROBES = ("v(clk)", "v(d)", "v(q)", "v(xdut.x)", "v(xdut.y)", "v(xdut.qn)")
 
 # Each dynamic node floats while the clock and one other signal sit at settled levels.
@@ -75,6 +80,8 @@ class Verdict:
     passed: bool
     reason: str
     afloat: float = math.inf
+    start_loss: float = 0.0
+    start_where: str = ""
 
     def __bool__(self):
         return self.passed
@@ -120,9 +127,10 @@ def _towards_other_rail(low, high, level):
 def windows(wave, node, vdd, start, stop, margin=MARGIN):
     """Spans in which a node floats that begin from start up to stop, from the settled levels of CLK and its gate.
 
-    A span runs from the first to the last time point at which CLK and the other signal both
-    sit within `margin` of the rails that leave the node floating, so clock ramps are left out.
-    A span that began before start is left out too, because its beginning is not in view."""
+    A span runs from EDGE_SETTLE after the first time point at which CLK and the other signal
+    both sit within `margin` of the rails that leave the node floating, to the last such point,
+    so clock ramps are left out. A span that began before start, or is shorter than
+    EDGE_SETTLE, is left out too."""
     clock_level, other, other_level = FLOATING[node]
     wanted = {"high": 1, "low": 0}
     clocks, others = wave["v(clk)"], wave[other]
@@ -140,30 +148,47 @@ def windows(wave, node, vdd, start, stop, margin=MARGIN):
             first = None
     if first is not None:
         spans.append((first, last))
-    return [(first, last) for first, last in spans if start <= first < stop]
+    return [(first + EDGE_SETTLE, last) for first, last in spans
+            if start <= first < stop and last - first > EDGE_SETTLE]
 
 
 def holds(wave, node, vdd, start, stop, margin=MARGIN):
-    """Whether a node starts each floating span within `margin` of a rail and stays there to its end.
+    """Whether a node stays within `margin` of the supply of where it started in each floating span.
 
-    A failing verdict carries how long the node had floated when it was found off its rail."""
+    The rail that a span holds is the one nearer its first value, and a first value past that
+    rail counts as at it. Charge that the node loses at the clock edge before it floats is not
+    leakage, so it is reported by start_loss and not judged here. A failing verdict carries how
+    long the node had floated when it had moved too far."""
     name = NODE_NAMES.get(node, node)
     spans = windows(wave, node, vdd, start, stop, margin)
     for first, last in spans:
         begin = wave.at(node, first)
-        level = _level(begin, vdd, margin)
-        if level is None:
-            return Verdict(False, f"{name} starts floating at {begin:.3f} V at {first * 1e6:.6g} us, "
-                                  f"not within {margin:.0%} of a rail", 0.0)
+        level = 1 if begin >= vdd / 2 else 0
+        held = min(begin, vdd) if level else max(begin, 0.0)
         worst = _towards_other_rail(*wave.span(node, first, last), level)
-        if _level(worst, vdd, margin) != level:
-            limit = (margin if level == 0 else 1 - margin) * vdd
+        if (held - worst if level else worst - held) > margin * vdd:
+            limit = held - margin * vdd if level else held + margin * vdd
             crossings = wave.crossings(node, limit, first, last)
             when = crossings[0][0] if crossings else first
             return Verdict(False, f"{name} floats from {begin:.3f} V at {first * 1e6:.6g} us and reaches "
-                                  f"{worst:.3f} V by {last * 1e6:.6g} us, more than {margin:.0%} from "
-                                  f"{_rail_name(level)} at {when * 1e6:.6g} us", when - first)
+                                  f"{worst:.3f} V by {last * 1e6:.6g} us, more than {margin:.0%} of the supply "
+                                  f"towards {_rail_name(1 - level)} at {when * 1e6:.6g} us", when - first)
     return Verdict(True, f"{name} holds in {len(spans)} floating spans")
+
+
+def start_loss(wave, vdd, start, stop, margin=MARGIN):
+    """The largest distance in V of X, Y or QN from its rail as it starts to float, and where.
+
+    A node past its rail counts as at it."""
+    worst, where = 0.0, "no floating span"
+    for node in FLOATING:
+        for first, _ in windows(wave, node, vdd, start, stop, margin):
+            begin = wave.at(node, first)
+            loss = max(vdd - begin, 0.0) if begin >= vdd / 2 else max(begin, 0.0)
+            if loss > worst:
+                worst = loss
+                where = f"{NODE_NAMES[node]} starts floating at {begin:.3f} V at {first * 1e6:.6g} us"
+    return worst, where
 
 
 def follows(wave, clock_, vdd, expected, first_cycle, margin=MARGIN):
@@ -216,10 +241,12 @@ def check(wave, clock_, vdd, pattern, settle=SETTLE_CYCLES, cycles=CHECKED_CYCLE
     if not verdict:
         return verdict
     start, stop = clock_.rise(settle), clock_.rise(settle + cycles)
+    loss, where = start_loss(wave, vdd, start, stop, margin)
     failures = [verdict for verdict in (holds(wave, node, vdd, start, stop, margin) for node in FLOATING) if not verdict]
-    if failures:
-        return min(failures, key=lambda verdict: verdict.afloat)
-    return Verdict(True, f"Q right and X, Y, QN hold over {cycles} cycles")
+    verdict = (min(failures, key=lambda verdict: verdict.afloat) if failures
+               else Verdict(True, f"Q right and X, Y, QN hold over {cycles} cycles"))
+    verdict.start_loss, verdict.start_where = loss, where
+    return verdict
 
 
 # decks
@@ -296,18 +323,24 @@ def floor(point, cell, paths, folder, pattern, slew, report=None, points=None, s
     A set `stop` event ends the search before its next trial."""
     folder = Path(folder)
     count = iter(range(1000))
+    verdicts = []
 
     def attempt(frequency):
         if stop is not None and stop.is_set():
             raise HoldFloorError(f"{cell} {pattern} at {point.name}: stopped, the other pattern failed")
         run = folder / f"run{next(count):02d}"
         verdict = trial(point, cell, paths, run, frequency, pattern, slew)
+        verdicts.append(verdict)
         if report and not verdict:
             report(f"{cell} {pattern} {point.name} {frequency:.6g} Hz: {verdict.reason} ({run})")
         return verdict
 
     points = search.grid(START, STOP, PER_OCTAVE) if points is None else points
-    return search.search(attempt, points, steps, f"{cell} {pattern} hold floor at {point.name} (Hz)", report)
+    outcome = search.search(attempt, points, steps, f"{cell} {pattern} hold floor at {point.name} (Hz)", report)
+
+    # the edge loss of the nodes, read at the search's first, fastest point
+    outcome.start_loss, outcome.start_where = verdicts[0].start_loss, verdicts[0].start_where
+    return outcome
 
 
 def highest(floors):
@@ -321,11 +354,14 @@ def highest(floors):
     return max(floors.values())
 
 
-def figures(floors):
-    """The bench's figures in kHz from each pattern's floor in Hz."""
+def figures(floors, losses=None, vdd=None):
+    """The bench's figures in kHz from each pattern's floor in Hz, and the greater edge loss of the
+    two patterns in % of the supply where their losses in V are given."""
     result = {"floor_khz": highest(floors) / 1e3}
     for pattern in PATTERNS:
         result[f"{pattern}_floor_khz"] = floors[pattern] / 1e3
+    if losses is not None:
+        result["float_start_pct"] = 100 * max(losses.values()) / vdd
     return result
 
 
@@ -344,7 +380,11 @@ def measure(point, cell, paths, folder, report=None, slew=None):
             stop.set()
             raise failed[0].exception()
         outcomes = {futures[future]: future.result() for future in futures}
-    found = figures({pattern: outcome.passing for pattern, outcome in outcomes.items()})
+    found = figures({pattern: outcome.passing for pattern, outcome in outcomes.items()},
+                    {pattern: outcome.start_loss for pattern, outcome in outcomes.items()}, point.vdd)
+    if report:
+        for pattern, outcome in outcomes.items():
+            report(f"{cell} {pattern} {point.name}: at {START:.6g} Hz {outcome.start_where}")
     return found, {pattern: outcomes[pattern].trials for pattern in PATTERNS}
 
 

@@ -148,14 +148,14 @@ Results
 From ``ogee hold-floor og_tspc_dff_2 --simulate`` on 20 December 2026, on the extracted
 og_tspc_dff_2 (fast_hot is our own point):
 
-========  ==========  =========  =========  =============  ===========  ====================
-point     floor       divider    pattern    edge loss      trials       node that sets it
-========  ==========  =========  =========  =============  ===========  ====================
-typ       43.8 kHz    43.3 kHz   43.8 kHz   20.9%          31 and 31    QN floating low
-slow      285 kHz     285 kHz    245 kHz    24.0%          25 and 26    QN floating low
-typ_hot   2.57 MHz    2.57 MHz   1.39 MHz   10.1%          19 and 21    QN floating low
-fast_hot  41.1 MHz    41.1 MHz   7.04 MHz   30.3%          11 and 16    Q in the divider
-========  ==========  =========  =========  =============  ===========  ====================
+========  ==========  =========  =========  =========  ===========  ===============================
+point     floor       divider    pattern    edge loss  trials       first to fail, divider, pattern
+========  ==========  =========  =========  =========  ===========  ===============================
+typ       43.8 kHz    43.3 kHz   43.8 kHz   20.9%      31 and 31    QN low, QN low
+slow      285 kHz     285 kHz    245 kHz    24.0%      25 and 26    X low, QN low
+typ_hot   2.57 MHz    2.57 MHz   1.39 MHz   10.1%      19 and 21    Y high, QN low
+fast_hot  41.1 MHz    41.1 MHz   7.04 MHz   30.3%      11 and 16    Q, QN low
+========  ==========  =========  =========  =========  ===========  ===============================
 
 The edge loss is over 10% at every point, so the cell misses that node rule (it stands in
 ``signoff/pending``). A high X loses about a fifth of the supply at the rising edge, while Y

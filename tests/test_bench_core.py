@@ -150,3 +150,23 @@ def test_signoff_environment_must_be_whole():
 def test_missing_netlist_names_make_library(tmp_path):
     with pytest.raises(sim.BenchError, match="make library"):
         sim.netlist("og_tspc_dff_2", tmp_path)
+
+
+def test_command_prints_figures_or_fails_with_one_line(capsys, tmp_path):
+    assert sim.command("demo", lambda: {"ratio": 1.4530, "floor_khz": 43.81612}) == 0
+    assert capsys.readouterr().out == "ratio = 1.453\nfloor_khz = 43.8161\n"
+
+    def incomplete():
+        raise sim.EnvironmentIncomplete("signoff's bench environment has no SIGNOFF_HEADER")
+
+    def failing():
+        raise sim.SolverAbort("ngspice aborted the transient (deck d, log l)")
+
+    def unreadable():
+        return (tmp_path / "none.txt").read_text()
+
+    for measure, status, words in ((incomplete, 2, "SIGNOFF_HEADER"), (lambda: {}["SIGNOFF_DIR"], 2, "SIGNOFF_DIR"),
+                                   (failing, 1, "log l"), (unreadable, 1, "none.txt")):
+        assert sim.command("demo", measure) == status
+        output = capsys.readouterr()
+        assert output.out == "" and words in output.err and output.err.count("\n") == 1

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee.bench import flop, sim
+from ogee.bench.search import Verdict
 from ogee.cells import ROOT
 from ogee.errors import OgeeError
 
@@ -140,15 +141,6 @@ def worst(wave, clock_, vdd, pattern=PATTERN, measure=excursion):
     return found
 
 
-@dataclass
-class Verdict:
-    passed: bool
-    reason: str
-
-    def __bool__(self):
-        return self.passed
-
-
 def verdict(excursions, limit=LIMIT):
     """Passes when every node stays within `limit` % of its rail in every window."""
     if not excursions:
@@ -234,7 +226,7 @@ def bench(arguments=None):
     if arguments not in ([], ["--fast-own"]):
         log(f"unknown arguments {' '.join(arguments)} (only --fast-own)")
         return 2
-    try:
+    def run():
         if arguments:
             point = sim.Point.own(FAST_OWN.name, FAST_OWN.process, FAST_OWN.vdd, FAST_OWN.temp)
             folder = Path(os.environ.get("SIGNOFF_DIR", FOLDER)) / "glitch_fast_own"
@@ -243,24 +235,13 @@ def bench(arguments=None):
             point = sim.Point.from_signoff()
             folder = Path(os.environ["SIGNOFF_DIR"]) / "glitch"
             path = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        log(f"signoff's bench environment has no {error.args[0]}")
-        return 2
-    except OgeeError as error:
-        log(str(error))
-        return 2
-    try:
         if not path.is_file():
             raise GlitchError(f"{path}: netlist of {CELL} missing")
         figures, outcome = measure(point, path, sim.netlist(flop.INVERTER), folder, committed_max_transition(),
                                    log)
-    except OgeeError as error:
-        log(str(error))
-        return 1
-    log(f"{point.name}: {outcome.reason}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        log(f"{point.name}: {outcome.reason}")
+        return figures
+    return sim.command("glitch", run)
 
 
 if __name__ == "__main__":

@@ -76,15 +76,10 @@ class HoldFloorError(OgeeError):
 
 
 @dataclass
-class Verdict:
-    passed: bool
-    reason: str
+class Verdict(search.Verdict):
     afloat: float = math.inf
     start_loss: float = 0.0
     start_where: str = ""
-
-    def __bool__(self):
-        return self.passed
 
 
 @dataclass(frozen=True)
@@ -600,22 +595,16 @@ def bench(argv=None):
     parser.add_argument("--fast-hot", action="store_true",
                         help="our own point, mos_ff 1.32 V 125 C, outside signoff's corners")
     args = parser.parse_args(argv)
-    try:
+
+    def run():
         point = Where(*FAST_HOT, own=True).point() if args.fast_hot else sim.Point.from_signoff()
         folder = Path(os.environ["SIGNOFF_DIR"]) / "hold_floor"
         paths = Paths(Path(os.environ["SIGNOFF_NETLIST"]), sim.netlist(flop.INVERTER))
         found, trials = measure(point, CELL, paths, folder, log)
-    except KeyError as error:
-        log(f"signoff's bench environment has no {error.args[0]}")
-        return 2
-    except OgeeError as error:
-        log(str(error))
-        return 1
-    for pattern, runs in trials.items():
-        log(f"{pattern}: {len(runs)} trials")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        for pattern, runs in trials.items():
+            log(f"{pattern}: {len(runs)} trials")
+        return found
+    return sim.command("hold_floor", run)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ogee.bench import flop, sim
 from ogee.bench.sim import number
-from ogee.bench.toggle import Verdict
+from ogee.bench.search import Verdict
 from ogee.errors import OgeeError
 
 TSPC = "og_tspc_dff_2"
@@ -199,23 +199,15 @@ def log(message):
 
 def bench():
     """signoff's paper bench at signoff's corner, on extracted netlists."""
-    try:
+    def run():
         point = sim.Point.from_signoff()
         folder = Path(os.environ["SIGNOFF_DIR"]) / "paper"
         tspc = Path(os.environ["SIGNOFF_NETLIST"])
         if not tspc.is_file():
             raise PaperError(f"{tspc}: signoff's netlist of {TSPC} is missing")
         paths = {TSPC: tspc, STATIC: sim.netlist(STATIC)}
-        figures = measure(point, paths, sim.netlist(flop.INVERTER), folder, log)
-    except KeyError as error:
-        log(f"signoff's bench environment has no {error.args[0]}")
-        return 2
-    except (OgeeError, OSError) as error:
-        log(str(error))
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}" if name.endswith("_ps") else f"{name} = {value}")
-    return 0
+        return measure(point, paths, sim.netlist(flop.INVERTER), folder, log)
+    return sim.command("paper", run)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,16 @@ class SearchError(OgeeError):
 
 
 @dataclass
+class Verdict:
+    """One trial's outcome, true when it passed, with the reason."""
+    passed: bool
+    reason: str
+
+    def __bool__(self):
+        return self.passed
+
+
+@dataclass
 class Outcome:
     passing: float
     failing: float

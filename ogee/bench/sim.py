@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +26,10 @@ class BenchError(OgeeError):
 
 class SolverAbort(BenchError):
     """ngspice gave up on a transient. The bench counts it as a failed run, never as a pass."""
+
+
+class EnvironmentIncomplete(BenchError):
+    """signoff's bench variables are missing or garbled."""
 
 
 def number(value):
@@ -55,9 +60,30 @@ class Point:
             return cls(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]),
                        float(environment["SIGNOFF_TEMP"]), (f".include {header}",))
         except KeyError as error:
-            raise BenchError(f"signoff's bench environment has no {error.args[0]}") from None
+            raise EnvironmentIncomplete(f"signoff's bench environment has no {error.args[0]}") from None
         except ValueError as error:
-            raise BenchError(f"signoff's bench environment is garbled: {error}") from None
+            raise EnvironmentIncomplete(f"signoff's bench environment is garbled: {error}") from None
+
+
+def command(name, measure):
+    """A signoff [[bench]] command: prints the figures that measure() returns as `name = value`.
+
+    A missing or garbled signoff variable exits 2 and any failure of the bench 1, each with
+    one line on stderr and no figure printed."""
+    try:
+        figures = measure()
+    except KeyError as error:
+        print(f"{name}: signoff's bench environment has no {error.args[0]}", file=sys.stderr, flush=True)
+        return 2
+    except EnvironmentIncomplete as error:
+        print(f"{name}: {error}", file=sys.stderr, flush=True)
+        return 2
+    except (OgeeError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr, flush=True)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def netlist(cell, folder=EXTRACTED):

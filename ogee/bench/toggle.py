@@ -2,11 +2,10 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from ogee.bench import flop, search, sim
-from ogee.errors import OgeeError
+from ogee.bench.search import Verdict
 
 TSPC = "og_tspc_dff_2"
 KIT = "sg13g2_dfrbpq_2"
@@ -24,15 +23,6 @@ STEPS = 6
 
 # transient points per clock period, at least
 POINTS = 50
-
-
-@dataclass
-class Verdict:
-    passed: bool
-    reason: str
-
-    def __bool__(self):
-        return self.passed
 
 
 def clock(frequency, slew=SLEW):
@@ -132,20 +122,12 @@ def bench():
     """signoff's toggle bench: both searches at signoff's corner, on extracted netlists."""
     import os
 
-    try:
+    def measure():
         point = sim.Point.from_signoff()
         folder = Path(os.environ["SIGNOFF_DIR"]) / "toggle"
         tspc_path = Path(os.environ["SIGNOFF_NETLIST"])
-        figures = compare(point, tspc_path, sim.netlist(KIT), sim.netlist(flop.INVERTER), folder, log)
-    except KeyError as error:
-        log(f"signoff's bench environment has no {error.args[0]}")
-        return 2
-    except OgeeError as error:
-        log(str(error))
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return compare(point, tspc_path, sim.netlist(KIT), sim.netlist(flop.INVERTER), folder, log)
+    return sim.command("toggle", measure)
 
 
 if __name__ == "__main__":

@@ -476,3 +476,56 @@ PMOS while the stage-two NMOS on CLK still conducts. Y dips to 0.74 V, PMOS Y co
 low QN starts its span at 0.40 V. From there it leaks up far enough within a few tens of ns that Q
 leaves 10% of VDD, which sets the divider's floor at 41 MHz, six times the driven pattern's.
 The four points took 75 s of wall time together, the two patterns of each point side by side.
+
+Run time
+--------
+
+signoff runs each bench once per corner, and our own points once. The times below are the wall
+time of each bench command in the clean-clone ``.ci/run`` of commit 07881ca on two cores
+(20 December 2026), where the whole ``signoff run`` took 199 s and the spec check 190 s of it.
+Each bench's ``minutes`` in ``signoff/ogee.toml`` is about twice its longest time here, and never
+under one minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typ
+     - slow
+     - other points
+     - ``minutes``
+   * - toggle
+     - 82 s
+     - 103 s
+     -
+     - 4
+   * - hold_floor
+     - 31 s
+     - 45 s
+     - 22 s (typ at 1.32 V and 125 C)
+     - 2
+   * - hold_floor_fast_hot
+     -
+     -
+     - 17 s (our own point)
+     - 1
+   * - paper
+     - 12 s
+     - 12 s
+     -
+     - 1
+   * - glitch
+     - 12 s
+     - 6 s
+     -
+     - 1
+   * - glitch_fast_own
+     -
+     -
+     - 7 s (our own point)
+     - 1
+   * - clock_slew
+     - 11 s
+     - 10 s
+     -
+     - 1

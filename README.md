@@ -41,6 +41,7 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `ogee verify --all` | `signoff run signoff/ogee.toml --only drc,abutment,lvs`, passed through |
 | `ogee char --corner typ,slow` | extraction, one ngspice session per corner, Liberty in `build/lib/` and Verilog in `build/verilog/` |
 | `ogee toggle CELL --div2 --corner NAME` | a flop's highest divide-by-2 clock from the last `signoff run`, or with `--simulate` from the toggle bench run here |
+| `ogee hold-floor CELL [--corner NAME]` | a TSPC flop's hold floor at typ, slow, typ at 1.32 V and 125 C and our own mos_ff, 1.32 V, 125 C point, from the last `signoff run`, or with `--simulate` from the search run here |
 | `ogee drawn` | lists the cells whose schematic and generator both exist |
 | `make install` | the Python package with its pinned dependencies, when missing or older than `pyproject.toml` (every target below runs it first) |
 | `make cells` | netlists, layouts and LEF only, without characterisation |

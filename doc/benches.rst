@@ -477,6 +477,49 @@ low QN starts its span at 0.40 V. From there it leaks up far enough within a few
 leaves 10% of VDD, which sets the divider's floor at 41 MHz, six times the driven pattern's.
 The four points took 75 s of wall time together, the two patterns of each point side by side.
 
+Second opinions
+---------------
+
+Each kind of figure that the benches print is checked once against a hand calculation or a
+plain ngspice deck that shares no stimulus or measurement code with the bench. The tolerance of
+each is tight enough to catch a factor of 2 or a swapped edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - checked against
+     - tolerance
+     - test
+   * - toggle limit, typ
+     - plain divide-by-2 decks 3% below and above it
+     - passes below, fails above
+     - ``tests/test_toggle.py``
+   * - paper clock-to-Q, typ
+     - a plain deck, and the committed typical Liberty
+     - 2% and 5%
+     - ``tests/test_paper.py``
+   * - paper outcome at 50 kHz and 10 kHz, slow
+     - a plain deck of a held 1 through the clock-low phase
+     - held above 90%, or lost below half supply
+     - ``tests/test_bench_second.py``
+   * - glitch, rising edge, typ
+     - a plain deck with D held low
+     - 10%
+     - ``tests/test_bench_second.py``
+   * - glitch, falling edge, our fast point
+     - charge over the conducting window, at twice max_transition
+     - 40%
+     - ``tests/test_glitch.py``
+   * - hold floor, slow and our fast hot point
+     - node capacitance over off-state current
+     - a factor of 1.4
+     - ``tests/test_hold_floor.py``
+   * - edge loss, typ
+     - a plain deck reading X 1 ns into the clock-high phase
+     - 10%
+     - ``tests/test_bench_second.py``
+
 Run time
 --------
 

@@ -40,6 +40,20 @@ class Clock:
                 f"{number(self.ramp)} {number(width)} {number(self.period)})")
 
 
+def square(frequency, slew):
+    """A square clock at a frequency, whose first rising edge starts half a period in."""
+    period = 1 / frequency
+    return Clock(period, slew, period / 2)
+
+
+def pwl(name, node, points):
+    """A PWL source through (time, value) points.
+
+    Times carry 15 digits, because nine round the corners of a 42 ps ramp to whole ps at 10 kHz,
+    and would merge the 90 ps pieces of a cut edge seconds into a slow run."""
+    return f"{name} {node} 0 pwl(" + " ".join(f"{when:.15g} {number(value)}" for when, value in points) + ")"
+
+
 def supplies(vdd):
     return [f"vvdd VDD 0 {number(vdd)}", "vvss VSS 0 0"]
 

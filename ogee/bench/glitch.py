@@ -89,7 +89,7 @@ def data_line(clock_, vdd, pattern=PATTERN):
     for cycle in range(1, len(pattern)):
         middle = clock_.rise(cycle - 1) + clock_.ramp / 2 + clock_.period / 4
         points += [(middle - ramp / 2, pattern[cycle - 1]), (middle + ramp / 2, pattern[cycle])]
-    return "vd D 0 pwl(" + " ".join(f"{sim.number(time)} {sim.number(vdd * value)}" for time, value in points) + ")"
+    return flop.pwl("vd", "D", [(time, vdd * value) for time, value in points])
 
 
 def stop_time(clock_, pattern=PATTERN):

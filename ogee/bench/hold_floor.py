@@ -89,8 +89,7 @@ class Paths:
 
 
 def clock(frequency, slew):
-    period = 1 / frequency
-    return flop.Clock(period, slew, period / 2)
+    return flop.square(frequency, slew)
 
 
 def max_transition():
@@ -246,11 +245,6 @@ def check(wave, clock_, vdd, pattern, settle=SETTLE_CYCLES, cycles=CHECKED_CYCLE
 
 # decks
 
-def _pwl(name, node, points):
-    # 15 digits, so the 90 ps pieces of an edge stay apart at seconds into a slow run
-    return f"{name} {node} 0 pwl(" + " ".join(f"{when:.15g} {sim.number(value)}" for when, value in points) + ")"
-
-
 def _edge(start, length, before, after, parts=PARTS):
     return [(start + length * part / parts, before + (after - before) * part / parts) for part in range(parts + 1)]
 
@@ -266,7 +260,7 @@ def clock_line(clock_, vdd, stop):
         points += _edge(clock_.rise(cycle), clock_.ramp, 0.0, vdd)
         points += _edge(clock_.fall(cycle), clock_.ramp, vdd, 0.0)
         cycle += 1
-    return _pwl("vclk", "CLK", points)
+    return flop.pwl("vclk", "CLK", points)
 
 
 def data_change(clock_, cycle):
@@ -283,7 +277,7 @@ def data_line(clock_, vdd, stop):
         if before != after:
             points += _edge(data_change(clock_, cycle), DATA_EDGE, before, after)
         cycle += 1
-    return _pwl("vd", "D", points)
+    return flop.pwl("vd", "D", points)
 
 
 def deck(point, cell, paths, clock_, pattern, stop):

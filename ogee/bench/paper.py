@@ -39,13 +39,7 @@ class PaperError(OgeeError):
 # stimulus
 
 def clock(frequency):
-    period = 1 / frequency
-    return flop.Clock(period, SLEW, period / 2)
-
-
-# Times carry 15 digits, because at 10 kHz nine round the corners of a 42 ps ramp to whole ps.
-def pwl(name, node, points):
-    return f"{name} {node} 0 pwl({' '.join(f'{when:.15g} {number(value)}' for when, value in points)})"
+    return flop.square(frequency, SLEW)
 
 
 # Both sources are PWL with every corner written out. As a pulse source, D at 10 kHz lost the
@@ -56,7 +50,7 @@ def clock_line(edge, vdd, cycles=CYCLES):
     for cycle in range(cycles):
         points += [(edge.rise(cycle), 0), (edge.rise(cycle) + edge.ramp, vdd),
                    (edge.fall(cycle), vdd), (edge.fall(cycle) + edge.ramp, 0)]
-    return pwl("vclk", "CLK", points)
+    return flop.pwl("vclk", "CLK", points)
 
 
 def data_line(edge, vdd, cycles=CYCLES):
@@ -66,7 +60,7 @@ def data_line(edge, vdd, cycles=CYCLES):
         start = edge.rise(cycle) - edge.period / 4
         before, after = (vdd, 0) if cycle % 2 else (0, vdd)
         points += [(start, before), (start + edge.ramp, after)]
-    return pwl("vd", "D", points)
+    return flop.pwl("vd", "D", points)
 
 
 def testbench(point, cell, path, edge, inverter_path):

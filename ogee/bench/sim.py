@@ -10,14 +10,13 @@ from pathlib import Path
 
 from ogee.bench.wave import Wave
 from ogee.cells import ROOT
+from ogee.char.spice import NOISE
 from ogee.errors import OgeeError
 
 EXTRACTED = ROOT / "build" / "extracted"
 
 ABORT = re.compile(r"timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
 ERROR = re.compile(r"error|fatal|singular matrix|no such vector|could not find", re.IGNORECASE)
-# the kit's .spiceinit and the PSP models print these on every run
-NOISE = re.compile(r"^\s*(Warning|Note|Reference value|No\. of Data Rows)", re.IGNORECASE)
 
 
 class BenchError(OgeeError):

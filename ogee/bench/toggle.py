@@ -26,8 +26,7 @@ POINTS = 50
 
 
 def clock(frequency, slew=SLEW):
-    period = 1 / frequency
-    return flop.Clock(period, slew, period / 2)
+    return flop.square(frequency, slew)
 
 
 def divides(wave, clock_, vdd, settle=SETTLE_CYCLES, periods=PERIODS, margin=MARGIN):

@@ -6,6 +6,8 @@ from ogee.bench import sim
 from ogee.bench.sim import number
 
 INVERTER = "sg13g2_inv_1"
+# the kit buffer that drives an input pin in the driven delay of the versus_kit comparison
+DRIVER = "sg13g2_buf_2"
 
 # full 0% to 100% ramp of a straight edge over its 20% to 80% time
 RAMP_PER_SLEW = 1 / 0.6

@@ -67,7 +67,9 @@ def characterise(corner_names, cells=None, build=BUILD, extra=None):
     ours = [cell.name for cell in drawn()] if cells is None else list(cells)
     if not ours:
         raise CharError("no drawn cells to characterise")
-    kit = sorted({lookup(name).kit_neighbour for name in ours})
+    for name in ours:
+        lookup(name)
+    kit = sorted(set(spec_table.kit_cells(ours).values()))
     # the benches' kit inverter is extracted beside the cells
     extracted = extract(ours + kit + [INVERTER])
     specs = spec_table.load(ours + kit, extracted)

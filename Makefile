@@ -7,9 +7,9 @@ export PDK := ihp-sg13g2
 
 DRAWN = $(shell $(OGEE) drawn)
 
-.PHONY: install library cells netlists layouts lefs char views test pytest signoff pending clean
+.PHONY: install library cells netlists layouts lefs char datasheets views test pytest signoff pending clean
 
-library: cells char
+library: cells char datasheets
 
 # The Python package and its pinned dependencies, installed into $(PYTHON)'s environment when
 # pyproject.toml is newer than the stamp, or when the package or a dependency is missing there.
@@ -41,11 +41,16 @@ lefs: layouts
 char: lefs
 	$(OGEE) char --corner typ,slow
 
+# From the Liberty and the kit comparison that char leaves, before signoff runs
+datasheets: char
+	$(OGEE) datasheet
+
 # Committed views are refreshed by hand after `make library`, never by CI.
 views: $(INSTALLED)
-	mkdir -p lef lib verilog
+	mkdir -p lef lib verilog doc/datasheets
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; done
 	cp build/lib/ogee_*.lib lib/
+	cp build/doc/datasheets/*.rst build/doc/datasheets/*.svg doc/datasheets/
 
 TIMED := tools/timed
 

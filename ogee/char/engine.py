@@ -41,6 +41,22 @@ def interpolate(table, x, y=None):
     return top * (1 - a) + bottom * a
 
 
+def table_load(pin, edge, load):
+    """Where a load falls on the kit's axis of a pin's tables.
+
+    The kit's three-state tables count the output's own capacitance in their load axis
+    (sg13g2_ebufn_4's rise axis starts at 1 fF plus Z's rise_capacitance), while our load is
+    what is hung on the pin, so a three-state pin's figure is read at the load plus its own
+    capacitance for that edge."""
+    if pin.attribute("three_state") is None:
+        return load
+    own = pin.attribute(f"{edge}_capacitance")
+    try:
+        return load + float(own)
+    except (TypeError, ValueError):
+        raise EngineError(f"{pin.where()}: three-state pin {pin.name} has no usable {edge}_capacitance") from None
+
+
 def error(ours, kit):
     return (ours - kit) / max(abs(kit), FLOOR_NS)
 
@@ -73,7 +89,9 @@ def logic_rows(results, spec, cell, library):
         for related in spec.inputs:
             delays = measured(results, ("delay", spec.name, output, related))
             slews = measured(results, ("slew", spec.name, output, related))
-            points = sorted({(edge, i, j) for (state, edge, i, j) in delays if state not in ("enable", "disable")})
+            where = spec.comparison(related)
+            points = sorted({(edge, i, j) for (state, edge, i, j) in delays
+                             if state not in ("enable", "disable") and (i, j) == where})
             arcs = reader.timings(pin, related_pin=related)
             conditional = [arc for arc in arcs if arc.attribute("when") is not None]
             plain = [arc for arc in arcs if arc.attribute("when") is None and reader.timing_type(arc) == "combinational"]
@@ -94,18 +112,18 @@ def logic_rows(results, spec, cell, library):
                 for state, arc in picks:
                     for kind, values, table_of in (("delay", delays, "cell_{}"), ("slew", slews, "{}_transition")):
                         table = reader.table(library, arc, table_of.format(edge))
-                        kit = interpolate(table, spec.slews[related][i], spec.loads[j])
+                        kit = interpolate(table, spec.slews[related][i], table_load(pin, edge, spec.loads[j]))
                         rows.append((f"{spec.name} {related}->{output} {kind} {edge} [{state}]",
                                      values[(state, edge, i, j)], kit))
             enable = [arc for arc in arcs if reader.timing_type(arc) == "three_state_enable"]
             for (state, edge, i, j), value in sorted(delays.items()):
-                if state != "enable":
+                if state != "enable" or (i, j) != where:
                     continue
                 if not enable:
                     raise EngineError(f"{spec.name}: the kit has no enable arc from {related}")
                 for kind, values, table_of in (("delay", delays, "cell_{}"), ("slew", slews, "{}_transition")):
                     table = reader.table(library, enable[0], table_of.format(edge))
-                    kit = interpolate(table, spec.slews[related][i], spec.loads[j])
+                    kit = interpolate(table, spec.slews[related][i], table_load(pin, edge, spec.loads[j]))
                     rows.append((f"{spec.name} {related}->{output} enable {kind} {edge}",
                                  values[(state, edge, i, j)], kit))
     return rows
@@ -126,8 +144,11 @@ def flop_rows(results, spec, cell, library):
     edge_arcs = reader.timings(q_pin, related_pin=clock, type="rising_edge")
     if not edge_arcs:
         raise EngineError(f"{spec.name}: the kit has no clock-to-{output} arc")
+    where = spec.comparison(clock)
     for kind, table_of in (("delay", "cell_{}"), ("slew", "{}_transition")):
         for (state, edge, i, j), value in sorted(measured(results, (kind, spec.name, output, clock)).items()):
+            if (i, j) != where:
+                continue
             table = reader.table(library, edge_arcs[0], table_of.format(edge))
             kit = interpolate(table, spec.slews[clock][i], spec.loads[j])
             rows.append((f"{spec.name} {clock}->{output} {kind} {edge}", value, kit))

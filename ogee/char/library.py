@@ -175,9 +175,23 @@ def energy_tables(writer, results, base, states, index_1, index_2):
         writer.table(f"{edge}_power", "energy_5x5", table, index_1, index_2)
 
 
-def capacitance(writer, results, spec, pin, states, index):
+def pin_capacitance(results, spec, pin, states, index):
+    """Rise and fall capacitance of a pin at a slew index and the smallest load, the largest over the states."""
     rise = max(results[("capacitance", spec.name, pin, state, "rise", index, 0)] for state in states)
     fall = max(results[("capacitance", spec.name, pin, state, "fall", index, 0)] for state in states)
+    return rise, fall
+
+
+def input_states(results, spec, pin):
+    """The states in which a logic cell's input pin had its capacitance measured."""
+    found = sorted({state for key in results.values for state in [key_state(key, spec.name, pin)] if state})
+    if not found:
+        raise LibraryError(f"{spec.name}: no capacitance measured on {pin}")
+    return found
+
+
+def capacitance(writer, results, spec, pin, states, index):
+    rise, fall = pin_capacitance(results, spec, pin, states, index)
     writer.attribute("capacitance", figure((rise + fall) / 2))
     writer.attribute("rise_capacitance", figure(rise))
     writer.attribute("fall_capacitance", figure(fall))
@@ -274,10 +288,7 @@ def logic_cell(writer, spec, results):
         writer.open(f"pin ({pin})")
         writer.attribute("direction", "input")
         middle = len(spec.slews[pin]) // 2
-        states_ = sorted({state for key in results.values for state in [key_state(key, spec.name, pin)] if state})
-        if not states_:
-            raise LibraryError(f"{spec.name}: no capacitance measured on {pin}")
-        capacitance(writer, results, spec, pin, states_, middle)
+        capacitance(writer, results, spec, pin, input_states(results, spec, pin), middle)
         writer.attribute("max_transition", figure(spec.slews[pin][-1]))
         writer.close()
 

@@ -4,9 +4,10 @@ Every run drives its inputs with straight ramps whose 20% to 80% time is the tab
 measures delays at 50% and output slews from 20% to 80% of the supply, as the Liberty states.
 Flop constraints and pulse widths are bisections of a fixed step count run inside ngspice."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ogee.char.logic import condition, sensitising, states
+from ogee.char.spec import DATASHEET_POINTS, SpecError
 from ogee.char.spice import Block, Session, number
 
 STEPS = 10
@@ -106,17 +107,34 @@ def load_cap(pin):
     return f"c_{pin.lower()}"
 
 
-def testbench(plan, spec, hold_output=None):
-    """Netlist of one cell at the plan's corner; hold_output adds a switch that can pin that output."""
+def driven(pin):
+    """The node between a pin's source and its kit driver."""
+    return f"{pin}_src"
+
+
+def testbench(plan, spec, hold_output=None, driver=None):
+    """Netlist of one cell at the plan's corner; hold_output adds a switch that can pin that output.
+
+    With driver (the kit buffer's name, netlist and port order), every input is driven through
+    its own buffer, whose input is the source's node driven(pin)."""
     corner = plan.corner
-    lines = [f"ogee characterisation testbench, {spec.name} at corner {corner.name}",
+    title = "driven testbench" if driver else "testbench"
+    lines = [f"ogee characterisation {title}, {spec.name} at corner {corner.name}",
              f".lib cornerMOSlv.lib {corner.section}",
              f".include {spec.netlist.resolve()}",
              f".temp {number(corner.temp)}",
              f"vvdd VDD 0 {number(corner.vdd)}",
              "vvss VSS 0 0"]
+    if driver:
+        name, path, ports = driver
+        lines.insert(3, f".include {path.resolve()}")
     for pin in spec.inputs:
-        lines.append(f"{source(pin)} {pin} 0 pwl(0 0 1 0)")
+        if driver:
+            nets = {"A": driven(pin), "X": pin, "VDD": "VDD", "VSS": "VSS"}
+            lines += [f"{source(pin)} {driven(pin)} 0 pwl(0 0 1 0)",
+                      f"xdrv_{pin.lower()} {' '.join(nets[port] for port in ports)} {name}"]
+        else:
+            lines.append(f"{source(pin)} {pin} 0 pwl(0 0 1 0)")
     for pin in spec.outputs:
         lines.append(f"{load_cap(pin)} {pin} 0 1e-15")
     if hold_output:
@@ -127,6 +145,8 @@ def testbench(plan, spec, hold_output=None):
     nets = [spec.tie.get(port, port) for port in spec.ports]
     lines += [f"xdut {' '.join(nets)} {spec.name}", ".end", ""]
     saves = [f"v({pin})" for pin in spec.inputs + spec.outputs] + ["i(vvdd)"]
+    if driver:
+        saves += [f"v({driven(pin)})" for pin in spec.inputs]
     saves += [f"i({source(pin)})" for pin in spec.inputs]
     if hold_output:
         saves.append("i(v_held)")
@@ -195,13 +215,17 @@ def input_charge(emitter, key, pin, start, stop, vdd):
 
 # combinational and three-state data arcs
 
-def toggle_runs(plan, spec, bench, points=None):
-    """Every sensitising side state of every input, over the slew and load grid (or the given points)."""
+def toggle_runs(plan, spec, bench, points=None, pins=None, drive=False):
+    """Every sensitising side state of every input (or the given pins), over the slew and load grid
+    (or the given points).
+
+    With drive, the bench is the driven testbench and only the delay from the buffer's input is
+    kept, under the key "driven"."""
     vdd = plan.corner.vdd
     levels = plan.levels
     for output, function in spec.function.items():
         enable = spec.three_state.get(output)
-        for pin in spec.inputs:
+        for pin in spec.inputs if pins is None else pins:
             for side, sense in sensitising(function, pin, spec.inputs, enable):
                 grid = points or [(i, j) for i in range(len(spec.slews[pin])) for j in range(len(spec.loads))]
                 state = condition(side)
@@ -222,6 +246,14 @@ def toggle_runs(plan, spec, bench, points=None):
                     emitter.lines.append(f"tran {number(size)} {number(end)} 0 {number(size)}")
                     first_edge, second_edge = ("rise", "fall") if sense == "positive" else ("fall", "rise")
                     base = (spec.name, output, pin, state)
+                    if drive:
+                        for edge_in, edge_out, after in (("rise", first_edge, 0.0), ("fall", second_edge, second)):
+                            delay = emitter.measure(
+                                meas_delay("{name}", driven(pin), edge_in, output, edge_out, levels, after))
+                            emitter.result(("driven",) + base + (edge_out, i, j), f"{delay} * 1e9")
+                        emitter.lines.append("destroy all")
+                        plan.session.add(bench, emitter.block(1))
+                        continue
                     for edge_in, edge_out, after in (("rise", first_edge, 0.0), ("fall", second_edge, second)):
                         delay = emitter.measure(
                             meas_delay("{name}", pin, edge_in, output, edge_out, levels, after))
@@ -401,9 +433,12 @@ def flop_waves(spec, timeline):
     return waves
 
 
-def clock_to_q_runs(plan, spec, bench, points=None):
+def clock_to_q_runs(plan, spec, bench, points=None, drive=False):
     """Clock-to-Q of both edges over the clock slew and load grid, with the clock and data pins'
-    passive energy and capacitance on the runs at the smallest load."""
+    passive energy and capacitance on the runs at the smallest load.
+
+    With drive, the bench is the driven testbench and only clock-to-Q from the clock buffer's
+    input is kept, under the key "driven"."""
     vdd = plan.corner.vdd
     levels = plan.levels
     clock, data, output = spec.flop["clock"], spec.flop["data"], spec.flop["output"]
@@ -442,6 +477,14 @@ def clock_to_q_runs(plan, spec, bench, points=None):
         leakage = emitter.measure(f"meas tran {{name}} find i(vvdd) at={number(edges[0] - 0.01 * NS)}")
         leakage = f"(-{leakage})"
         base = (spec.name, output, clock, "")
+        if drive:
+            for edge_out, rise_at in (("rise", edges[2]), ("fall", edges[4])):
+                delay = emitter.measure(meas_delay("{name}", driven(clock), "rise", output, edge_out, levels,
+                                                   rise_at - 0.01 * NS))
+                emitter.result(("driven",) + base + (edge_out, i, j), f"{delay} * 1e9")
+            emitter.lines.append("destroy all")
+            plan.session.add(bench, emitter.block(1))
+            continue
         for edge_out, rise_at, fall_at in (("rise", edges[2], edges[3]), ("fall", edges[4], edges[5])):
             delay = emitter.measure(meas_delay("{name}", clock, "rise", output, edge_out, levels,
                                                rise_at - 0.01 * NS))
@@ -664,20 +707,52 @@ def add_testbench(plan, spec):
     return spec.name
 
 
+def comparison_points(spec, pin):
+    """Grid indices of every point at which a kit cell is compared: the datasheets' three points, the
+    96.6 ps row over every load, and the middle slew at the smallest load, where the Liberty takes
+    pin capacitance and passive energy."""
+    points = {spec.point(pin, slew, load) for slew, load in DATASHEET_POINTS.values()}
+    row = spec.point(pin, *DATASHEET_POINTS["middle"])[0]
+    points |= {(row, j) for j in range(len(spec.loads))}
+    points.add((len(spec.slews[pin]) // 2, 0))
+    points.add(spec.comparison(pin))
+    return sorted(points)
+
+
 def plan_cell(plan, spec, compare_only=False):
-    """Adds every measurement of a cell to the plan; compare_only keeps the engine check's points."""
+    """Adds every measurement of a cell to the plan; compare_only keeps the points that the engine
+    check and the datasheets compare."""
     bench = add_testbench(plan, spec)
     if spec.flop:
         clock = spec.flop["clock"]
-        points = [spec.comparison(clock)] if compare_only else None
+        points = comparison_points(spec, clock) if compare_only else None
         clock_to_q_runs(plan, spec, bench, points)
         constraint_runs(plan, spec, bench, [(0, 0)] if compare_only else None)
-        if not compare_only:
-            flop_leakage_runs(plan, spec, bench)
+        flop_leakage_runs(plan, spec, bench)
         return
-    points = [spec.comparison(spec.inputs[0])] if compare_only else None
+    points = comparison_points(spec, spec.inputs[0]) if compare_only else None
     toggle_runs(plan, spec, bench, points)
     if spec.three_state:
         three_state_runs(plan, spec, bench, points)
-    if not compare_only:
-        leakage_runs(plan, spec, bench)
+    leakage_runs(plan, spec, bench)
+
+
+def plan_driven(plan, spec, pins, driver):
+    """Delays of the given pins' arcs at the datasheets' middle point, each pin driven by the kit
+    buffer from the ramp and timed from the buffer's input."""
+    if not pins:
+        return
+    text, saves = testbench(plan, spec, driver=driver)
+    bench = f"{spec.name}_driven"
+    plan.session.bench(bench, text, saves)
+    # the point need not lie on the cell's own axes (a _4 cell's loads), so it becomes a 1 by 1 grid
+    slew, load = DATASHEET_POINTS["middle"]
+    point = replace(spec, slews={pin: (slew,) for pin in spec.inputs}, loads=(load,))
+    if spec.flop:
+        clock = spec.flop["clock"]
+        if list(pins) != [clock]:
+            raise SpecError(f"{spec.name}: only the clock of a flop is driven, not {', '.join(pins)}")
+        clock_to_q_runs(plan, point, bench, [(0, 0)], drive=True)
+        return
+    for pin in pins:
+        toggle_runs(plan, point, bench, [(0, 0)], pins=[pin], drive=True)

@@ -7,8 +7,8 @@ import time
 from pathlib import Path
 
 from ogee import liberty as reader
-from ogee.char import engine
-from ogee.char.run import BUILD, characterise
+from ogee.char import compare, engine
+from ogee.char.run import BUILD, characterise, driven_pins
 from ogee.files import install
 
 FLOPS = ("og_tspc_dff_2", "og_msdff_2")
@@ -80,5 +80,9 @@ def main(corner_names, cells=None, build=BUILD):
     summary["wall_s"] = round(time.monotonic() - started, 1)
     target = build / "char" / "summary.json"
     install(target, lambda path: Path(path).write_text(json.dumps(summary, indent=1) + "\n"))
-    print(f"ogee char: done in {summary['wall_s']} s; figures in {target}")
+    figures = compare.figures({corner.name: results[corner.name] for corner in corners}, specs, kit_cells,
+                              driven_pins(specs, [name for name in specs if specs[name].kit]))
+    compared = build / "char" / "compare.json"
+    install(compared, lambda path: Path(path).write_text(json.dumps(figures, indent=1) + "\n"))
+    print(f"ogee char: done in {summary['wall_s']} s; figures in {target}, datasheet comparison in {compared}")
     return 0

@@ -6,13 +6,13 @@ import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from ogee.bench.flop import INVERTER
+from ogee.bench.flop import DRIVER, INVERTER
 from ogee.cells import ROOT, drawn, lookup
 from ogee.char import clock_slew
 from ogee.char import corners as corner_table
 from ogee.char import spec as spec_table
 from ogee.char.library import area, liberty
-from ogee.char.measure import Plan, plan_cell
+from ogee.char.measure import Plan, plan_cell, plan_driven
 from ogee.char.spice import progress
 from ogee.errors import OgeeError
 
@@ -39,12 +39,26 @@ def extract(cells, root=ROOT):
     return root / "build" / "extracted"
 
 
-def session_plan(corner, specs, ours, kit, folder):
+def driven_pins(specs, ours):
+    """The pins whose driven delay each cell gets: our cells' bounded pins and every flop's clock,
+    and on a kit cell the pins that any of our cells drives on it."""
+    pins = {}
+    for name in ours:
+        spec = specs[name]
+        wanted = set(spec.bounded) | ({spec.flop["clock"]} if spec.flop else set())
+        for cell in (name, spec.kit):
+            pins.setdefault(cell, set()).update(wanted)
+    return {name: tuple(pin for pin in specs[name].inputs if pin in chosen) for name, chosen in pins.items()}
+
+
+def session_plan(corner, specs, ours, kit, folder, driver):
     plan = Plan(corner, folder)
     for name in ours:
         plan_cell(plan, specs[name])
     for name in kit:
         plan_cell(plan, specs[name], compare_only=True)
+    for name, pins in driven_pins(specs, ours).items():
+        plan_driven(plan, specs[name], pins, driver)
     return plan
 
 
@@ -70,12 +84,14 @@ def characterise(corner_names, cells=None, build=BUILD, extra=None):
     for name in ours:
         lookup(name)
     kit = sorted(set(spec_table.kit_cells(ours).values()))
-    # the benches' kit inverter is extracted beside the cells
-    extracted = extract(ours + kit + [INVERTER])
+    # the benches' kit inverter and the driving buffer are extracted beside the cells
+    extracted = extract(ours + kit + [INVERTER, DRIVER])
     specs = spec_table.load(ours + kit, extracted)
     areas = {name: area(name) for name in ours}
+    driver_path = extracted / f"{DRIVER}.spice"
+    driver = (DRIVER, driver_path, spec_table.ports_of(driver_path, DRIVER))
 
-    plans = {corner.name: session_plan(corner, specs, ours, kit, build / "char" / corner.name)
+    plans = {corner.name: session_plan(corner, specs, ours, kit, build / "char" / corner.name, driver)
              for corner in corners}
     slew_results = {}
     if clock_slew.CELL in ours:

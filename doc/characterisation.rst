@@ -119,24 +119,59 @@ Engine check
 ------------
 
 The same engine characterises sg13g2_dfrbpq_2 (RESET_B tied high), sg13g2_mux2_2 and
-sg13g2_ebufn_4 on their own extracted netlists, at the points that the datasheets compare (input
-slew 96.6 ps, load 46.8 fF for the _2 cells and 93.6 fF for ebufn_4, and constraints at the
-sharpest slews), and holds them against the kit's shipped Liberty of the same corner, interpolated
-where needed. Errors are taken relative to the kit's figure, but never to less than 10 ps. Disable
-arcs are left out, because the kit's are load-independent figures of its own definition.
+sg13g2_ebufn_4 on their own extracted netlists, and holds them against the kit's shipped Liberty
+of the same corner at one point (input slew 96.6 ps, load 46.8 fF for the _2 cells and 93.6 fF
+for ebufn_4, and constraints at the sharpest slews), interpolated where needed. Errors are taken
+relative to the kit's figure, but never to less than 10 ps. Disable arcs are left out, because the
+kit's are load-independent figures of its own definition.
+
+The kit's three-state tables count Z's own capacitance in their load axis: sg13g2_ebufn_4's rise
+axis starts at 9.84 fF, which is 1 fF plus Z's rise capacitance of 8.84 fF, and its fall axis at
+15.5 fF. Our load is what hangs on the pin, so the check reads a three-state table at the load
+plus Z's capacitance for that edge. Before we did that, the kit's A to Z fall slew looked 11.8%
+faster than ours at typ; read at the right load it is 2.6% slower.
 
 =======  =======  ===============  =====================================================
 corner   figures  median error     worst error
 =======  =======  ===============  =====================================================
-typ      32       6.8%             124% (sg13g2_dfrbpq_2 hold, D rising, sharpest slews)
-slow     32       5.6%             122% (the same figure)
+typ      32       6.3%             124% (sg13g2_dfrbpq_2 hold, D rising, sharpest slews)
+slow     32       4.7%             122% (the same figure)
 =======  =======  ===============  =====================================================
 
-Delays and slews agree within 12% except the ebufn_4 enable arc falling (23% and 27%), and the
-kit's delays run 5% to 12% slower than ours on its own extracted cells. The flop's constraints
-differ by definition: ours are taken at 5% clock-to-Q growth, while the kit's Liberty does not
-state its rule and gives much smaller setup and negative hold times. Each figure over 10% stands
-in ``signoff/pending`` under a ``char:engine:`` key with both values.
+Delays and slews agree within 12% except the ebufn_4 enable arc falling (30% at typ and 34% at
+slow), and the kit's delays run 5% to 12% slower than ours on its own extracted cells. The flop's
+constraints differ by definition: ours are taken at 5% clock-to-Q growth, while the kit's Liberty
+does not state its rule and gives much smaller setup and negative hold times. Each figure over 10%
+stands in ``signoff/pending`` under a ``char:engine:`` key with both values. The figures come from
+the ``ogee char --corner typ,slow`` run of 20 December 2026 that made the committed datasheets.
+
+Comparison with the kit
+-----------------------
+
+The datasheets set each cell beside its nearest kit cell (``kit`` in ``cells/char.toml``), so the
+sessions also run the kit cells, on their own extracted netlists, at the datasheets' points:
+
+=======  ==========  =======
+point    input slew  load
+=======  ==========  =======
+first    18.6 ps     1 fF
+middle   96.6 ps     46.8 fF
+last     329.4 ps    129.6 fF
+=======  ==========  =======
+
+They also run the 96.6 ps row over every load of the cell's axis for the datasheets' plots, the
+middle slew at 1 fF for pin capacitance, every leakage state and, for the flop, setup and hold at
+the sharpest slews. A _4 kit cell gets 46.8 fF and 129.6 fF added to its load axis.
+
+The driven delay is the one the divider sees. A kit sg13g2_buf_2 drives the pin from a 96.6 ps
+ramp, the output carries 46.8 fF, and the delay runs from the ramp's 50% point at the buffer's
+input to the output's 50% point. Each session runs it on a second testbench of every cell, with a
+buffer on each input, for the bounded pins of our cells (``bounded`` in ``cells/char.toml``), the
+clock of every flop, and the same pins of the kit cells. Each figure is the slowest side state.
+
+``ogee char`` writes all of this to ``build/char/compare.json``, from which ``ogee datasheet``
+makes ``doc/datasheets``. The versus_kit bench simulates the driven delays again inside ``signoff
+run`` (``doc/benches.rst``).
 
 The datasheets compare the flops at a clock slew of 96.6 ps and a load of 46.8 fF, with setup and
 hold at the sharpest slews (18.6 ps on both pins). All figures are in ps.

@@ -12,6 +12,8 @@ ogee-prescale is a small standard-cell library for the core rows of the IHP SG13
 | og_tbuf_4 | tri-state buffer, Z = A while TE_B is low | 14 | 8 (20) | sg13g2_ebufn_4 | 15 | 8 (20) | yes |
 | og_tspc_dff_4, og_tspc_dffr_2, og_tspc_and2dff_2, og_muxi2_2, og_mux2_4, og_mux4_2, og_tinv_2, og_clkbuf_8 | the rest of the set | | | | | | not yet |
 
+Widths and transistor counts are drawn from the layouts and netlists. How each cell compares with its nearest kit cell in speed, capacitance, leakage and energy, both characterised by our engine on their extracted netlists, is in the datasheets, whose index is `doc/datasheets/index.rst`.
+
 The kit has no flop without reset, so sg13g2_dfrbpq_2 is the reference for both flops. og_msdff_2 passes data through transmission gates, as in the CMOS master-slave D flip-flop of the Sequential MOS Logic Circuits lecture notes (figure 8.32), but each latch closes its loop through a clocked inverter rather than through an inverter and a second transmission gate. The function and the transistor count are the same, and the clocked inverter saves a wired node in each latch. Every drawn cell uses Metal1 only, so Metal2 stays free for the router.
 
 Everything not built yet, and every figure not met yet, is listed in `signoff/pending`, which `make test` prints.
@@ -42,10 +44,11 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `ogee char --corner typ,slow` | extraction, one ngspice session per corner, Liberty in `build/lib/` and Verilog in `build/verilog/` |
 | `ogee toggle CELL --div2 --corner NAME` | a flop's highest divide-by-2 clock from the last `signoff run`, or with `--simulate` from the toggle bench run here |
 | `ogee hold-floor CELL [--corner NAME]` | a TSPC flop's hold floor at typ, slow, typ at 1.32 V and 125 C and our own mos_ff, 1.32 V, 125 C point, from the last `signoff run`, or with `--simulate` from the search run here |
+| `ogee datasheet [CELL ...]` | datasheets of the drawn cells against their nearest kit cells, with a delay plot each and an index, in `build/doc/datasheets/` |
 | `ogee drawn` | lists the cells whose schematic and generator both exist |
 | `make install` | the Python package with its pinned dependencies, when missing or older than `pyproject.toml` (every target below runs it first) |
 | `make cells` | netlists, layouts and LEF only, without characterisation |
-| `make views` | copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` (never run by CI) |
+| `make views` | copies the built LEF, Liberty, Verilog and datasheets into the committed `lef/`, `lib/`, `verilog/` and `doc/datasheets/` (never run by CI) |
 
 An unknown cell, a missing schematic or netlist, or a garbled netlist stops a command with a one-line message and a non-zero exit, and leaves the files it would have written as they were.
 
@@ -60,6 +63,10 @@ Generators in `layout/` draw with `klayout.db` on the kit's layers, found by nam
 ## Benches
 
 The TSPC study's benches (toggle, paper and the others that `doc/benches.rst` lists) are `[[bench]]` entries of `signoff/ogee.toml`, so they run once per corner inside `signoff run` on the extracted netlists, and their figures land in the spec table `build/signoff/ogee/spec/values.csv`. The `ogee` commands read that table instead of simulating again, unless told to simulate. `tests/` keeps the runs that pin each bench's rules, among them the 10 kHz run at 125 C that the design review singled out.
+
+## Datasheets
+
+`make library` ends with `ogee datasheet`, which writes a datasheet for each drawn cell from our Liberty and from the nearest kit cell, characterised by the same engine in the same sessions at the same points (`build/char/compare.json`). Each one sets the two cells side by side at 18.6 ps and 1 fF, 96.6 ps and 46.8 fF, and 329.4 ps and 129.6 fF, and gives the driven delay, where a kit sg13g2_buf_2 drives the pin from a 96.6 ps ramp, which is the delay the divider sees. The CLK to Q of og_tspc_dff_2, A0 and A1 to X of og_mux2_2 and A to Z of og_tbuf_4 must be faster than the kit cell's when driven, and each input pin's capacitance must stay within 1.5 times the kit pin's. The versus_kit bench judges both inside `signoff run`. Select, enable and og_msdff_2's arcs are recorded without a bound.
 
 ## Documents
 

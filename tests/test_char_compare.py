@@ -115,3 +115,59 @@ def test_a_three_state_pin_without_its_capacitance_fails():
     pin = reader.pin(reader.cell(reader.parse(text), "nokit_tbuf"), "Z")
     with pytest.raises(engine.EngineError, match="rise_capacitance"):
         engine.table_load(pin, "rise", 0.001)
+
+
+# the nearest kit cell and the bounded pins in cells/char.toml
+
+def test_char_toml_names_the_same_kit_cells_as_the_cell_table():
+    from ogee.cells import drawn
+    names = [cell.name for cell in drawn()]
+    kits = spec.kit_cells(names)
+    assert kits == {cell.name: cell.kit_neighbour for cell in drawn()}
+
+
+def test_a_cell_without_a_kit_cell_is_an_error():
+    with pytest.raises(spec.SpecError, match="nokit_cell names no nearest kit cell"):
+        spec.kit_cells(["nokit_cell"])
+
+
+DESCRIPTION = """
+[axes]
+slew = [0.0186, 0.0966, 0.3294]
+load_2 = [0.001, 0.0468, 0.1296]
+
+[cell.og_mux2_2]
+function = { X = "(!S&A0)|(S&A1)" }
+load = "load_2"
+%s
+
+[cell.sg13g2_mux2_2]
+function = { X = "(!S&A0)|(S&A1)" }
+load = "load_2"
+"""
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('kit = "nokit_mux2"\nbounded = ["A0"]', "kit cell 'nokit_mux2' has no characterisation entry"),
+    ('kit = "sg13g2_mux2_2"\nbounded = ["A0", "Q"]', "bounded pin Q is not an input"),
+    ('kit = "sg13g2_mux2_2"', "bounded must list"),
+    ('bounded = ["A0"]', "bounded pins but no kit cell"),
+])
+def test_a_bad_comparison_entry_is_an_error(tmp_path, entry, message):
+    path = tmp_path / "char.toml"
+    path.write_text(DESCRIPTION % entry)
+    (tmp_path / "og_mux2_2.spice").write_text(".subckt og_mux2_2 A0 A1 S X VDD VSS\n.ends\n")
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(["og_mux2_2"], tmp_path, path)
+
+
+def test_a_kit_cell_gets_the_datasheet_loads_on_its_axis(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text((DESCRIPTION % 'kit = "sg13g2_mux2_2"\nbounded = ["A0", "A1"]').replace(
+        'load_2 = [0.001, 0.0468, 0.1296]', 'load_2 = [0.001, 0.0936, 0.2592]'))
+    for name, ports in (("og_mux2_2", "A0 A1 S X VDD VSS"), ("sg13g2_mux2_2", "X A0 A1 S VDD VSS")):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
+    specs = spec.load(["og_mux2_2", "sg13g2_mux2_2"], tmp_path, path)
+    assert specs["og_mux2_2"].loads == (0.001, 0.0936, 0.2592)
+    assert specs["sg13g2_mux2_2"].loads == (0.001, 0.0468, 0.0936, 0.1296, 0.2592)
+    assert specs["og_mux2_2"].bounded == ("A0", "A1")

@@ -59,6 +59,13 @@ def _hold_floor(args):
     return 0
 
 
+def _datasheet(args):
+    from ogee import datasheet
+    for path in datasheet.write(args.cells or None):
+        print(f"ogee datasheet: {path}")
+    return 0
+
+
 def _drawn(args):
     from ogee.cells import drawn
     print(" ".join(cell.name for cell in drawn()))
@@ -107,6 +114,11 @@ def main(argv=None):
     command.add_argument("--simulate", action="store_true",
                          help="run the search here, in build/bench/hold_floor/CELL/CORNER")
     command.set_defaults(run=_hold_floor)
+
+    command = commands.add_parser("datasheet", help="datasheets against the nearest kit cells, "
+                                                    "into build/doc/datasheets")
+    command.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every drawn cell)")
+    command.set_defaults(run=_datasheet)
 
     command = commands.add_parser("drawn", help="list the cells whose schematic and generator exist")
     command.set_defaults(run=_drawn)

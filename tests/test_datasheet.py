@@ -1,0 +1,421 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ogee import datasheet
+from ogee import liberty as reader
+from ogee.char import corners
+from ogee.char.engine import kit_liberty
+from ogee.cli import main
+from ogee.datasheet import DatasheetError, Driven
+from ogee.errors import OgeeError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "datasheet_compare.json"
+OURS = ("og_tspc_dff_2", "og_msdff_2", "og_mux2_2", "og_tbuf_4")
+KIT = ("sg13g2_dfrbpq_2", "sg13g2_mux2_2", "sg13g2_ebufn_4")
+OUTPUTS = ("og_mux2_2.rst", "og_mux2_2.svg", "og_tbuf_4.rst", "index.rst")
+
+
+def pdk_root():
+    return Path(os.environ["PDK_ROOT"])
+
+
+def typical_kit():
+    return reader.read(kit_liberty(corners.configured()["typ"], pdk_root()))
+
+
+def typical_ours():
+    return reader.read(ROOT / "lib" / "ogee_typ_1p20V_25C.lib")
+
+
+# worst, bounds and differences
+
+def driven(ratio, related="A0", edge="rise", bounded=True):
+    return Driven(related, "X", edge, ratio * 0.3, 0.3, bounded)
+
+
+def test_the_worst_driven_ratio_is_the_largest_in_either_order():
+    small, large = driven(0.95, "A0", "fall"), driven(0.97, "A1", "rise")
+    assert datasheet.worst([small, large]) is large
+    assert datasheet.worst([large, small]) is large
+
+
+def test_no_driven_arc_has_no_worst():
+    with pytest.raises(DatasheetError, match="no driven arc"):
+        datasheet.worst([])
+
+
+def test_a_driven_ratio_just_past_one_misses_and_just_under_meets():
+    assert datasheet.driven_verdict(1.0001, bounded=True) == "no"
+    assert datasheet.driven_verdict(1.0, bounded=True) == "no"
+    assert datasheet.driven_verdict(0.9999, bounded=True) == "yes"
+    assert datasheet.driven_verdict(1.2, bounded=False) == ""
+
+
+def test_a_capacitance_ratio_just_past_one_and_a_half_misses():
+    assert datasheet.capacitance_verdict(1.5001) == "no"
+    assert datasheet.capacitance_verdict(1.5) == "yes"
+    assert datasheet.capacitance_verdict(1.4999) == "yes"
+
+
+def test_a_hold_against_a_negative_kit_hold_is_a_difference():
+    difference = datasheet.difference_ps(0.020, -0.061)
+    assert difference == pytest.approx(81.0)
+    assert datasheet.signed_ps(difference) == "+81.0"
+    assert datasheet.signed_ps(datasheet.difference_ps(-0.061, 0.020)) == "-81.0"
+    assert datasheet.signed_ps(-0.00001) == "+0.0"
+
+
+# table reading
+
+def test_three_state_kit_tables_are_read_at_the_load_plus_z():
+    library = typical_kit()
+    cell = reader.cell(library, "sg13g2_ebufn_4")
+    z = reader.pin(cell, "Z")
+    timing = datasheet.timing_of(library, cell, "Z", "A", "combinational")
+    rise, fall = reader.table(library, timing, "cell_rise"), reader.table(library, timing, "cell_fall")
+
+    # the axes start at 1 fF plus Z's own capacitance of each edge
+    assert datasheet.kit_load(z, "rise", 0.001) == pytest.approx(0.00984142, rel=1e-9)
+    assert datasheet.kit_load(z, "fall", 0.001) == pytest.approx(0.0154988, rel=1e-9)
+    assert datasheet.kit_load(z, "rise", 0.001) == pytest.approx(rise.index_2[0], rel=1e-9)
+    assert datasheet.kit_load(z, "fall", 0.001) == pytest.approx(fall.index_2[0], rel=1e-9)
+    assert datasheet.read_at(rise, 0.0186, datasheet.kit_load(z, "rise", 0.001)) == (rise.values[0][0], False)
+
+    # 96.6 ps and 46.8 fF, by hand from the slew row 0.0966 of cell_rise: 0.117245 at 9.84142 fF,
+    # 0.261097 at 102.441 fF, read at 46.8 + 8.84142 fF
+    hand = 0.117245 + (0.261097 - 0.117245) * (0.0468 + 0.00884142 - 0.00984142) / (0.102441 - 0.00984142)
+    value, interpolated = datasheet.read_at(rise, 0.0966, datasheet.kit_load(z, "rise", 0.0468))
+    assert interpolated
+    assert value == pytest.approx(hand, rel=1e-9)
+    assert abs(value - datasheet.read_at(rise, 0.0966, 0.0468)[0]) > 0.010
+
+
+def test_a_cell_without_three_state_is_read_at_the_load_itself():
+    library = typical_kit()
+    x = reader.pin(reader.cell(library, "sg13g2_mux2_2"), "X")
+    assert datasheet.kit_load(x, "rise", 0.0468) == 0.0468
+
+
+def test_interpolation_is_exact_at_grid_points():
+    library = typical_ours()
+    cell = reader.cell(library, "og_tspc_dff_2")
+    clock = reader.table(library, datasheet.timing_of(library, cell, "Q", "CLK", "rising_edge"), "cell_rise")
+    assert clock.index_1 == (0.0186, 0.0424, 0.0966, 0.2284, 0.54)
+    for i, slew in enumerate(clock.index_1):
+        for j, load in enumerate(clock.index_2):
+            assert datasheet.read_at(clock, slew, load) == (clock.values[i][j], False)
+
+    # CLK's slew axis is cut at 0.54 ns, so 329.4 ps lies between 228.4 and 540 ps
+    value, interpolated = datasheet.read_at(clock, 0.3294, 0.1296)
+    assert interpolated
+    assert clock.values[3][2] < value < clock.values[4][2]
+
+    cell = reader.cell(library, "og_tbuf_4")
+    data = reader.table(library, datasheet.timing_of(library, cell, "Z", "A", "combinational"), "cell_fall")
+    assert data.index_2[:3] == (0.001, 0.0936, 0.2592)
+    for load in (0.0468, 0.1296):
+        assert datasheet.read_at(data, 0.0966, load)[1]
+
+
+def test_a_point_off_the_table_fails():
+    library = typical_ours()
+    cell = reader.cell(library, "og_mux2_2")
+    table = reader.table(library, datasheet.timing_of(library, cell, "X", "A0", "combinational"), "cell_rise")
+    with pytest.raises(DatasheetError, match="outside the axis"):
+        datasheet.read_at(table, 3.0, 0.0468)
+
+
+# whole runs
+
+@pytest.fixture(scope="module")
+def prepared(extracted):
+    """Our cells built and every cell extracted into build/, as make cells and signoff extract do."""
+    extracted(*OURS, *KIT)
+    return ROOT / "build"
+
+
+@pytest.fixture
+def tree(tmp_path, prepared):
+    """A build folder of its own: the committed Liberty, the hand-made compare.json, and the built
+    LEF and netlists."""
+    def make(name="one"):
+        build = tmp_path / name / "build"
+        (build / "lib").mkdir(parents=True)
+        for path in (ROOT / "lib").glob("*.lib"):
+            shutil.copy(path, build / "lib")
+        (build / "char").mkdir()
+        shutil.copy(CASE, build / "char" / "compare.json")
+        for folder, suffix, cells in (("lef", "lef", OURS), ("netlist", "cdl", OURS),
+                                      ("extracted", "spice", OURS + KIT)):
+            (build / folder).mkdir()
+            for cell in cells:
+                shutil.copy(prepared / folder / f"{cell}.{suffix}", build / folder)
+        return build
+    return make
+
+
+def compare_of(build):
+    return json.loads((build / "char" / "compare.json").read_text())
+
+
+def rewrite(build, change):
+    data = compare_of(build)
+    change(data)
+    (build / "char" / "compare.json").write_text(json.dumps(data, indent=1))
+
+
+def kit_arc(data, corner, cell, related, kind):
+    for arc in data["corners"][corner]["kit"][cell]["arcs"]:
+        if arc["related"] == related and arc["type"] == kind:
+            return arc
+    raise AssertionError(f"no {related} {kind} arc of {cell} in the case")
+
+
+def driven_arc(data, corner, cell, related):
+    for arc in data["corners"][corner]["driven"][cell]["arcs"]:
+        if arc["related"] == related:
+            return arc
+    raise AssertionError(f"no driven {related} arc of {cell} in the case")
+
+
+def row(text, *starts):
+    """The table line that begins with the given columns."""
+    for line in text.splitlines():
+        if line.split()[:len(starts)] == list(starts):
+            return line.split()
+    raise AssertionError(f"no row {starts}")
+
+
+def outputs(build):
+    return build / "doc" / "datasheets"
+
+
+def test_every_drawn_cell_gets_a_datasheet_plot_and_index_row(tree):
+    build = tree()
+    written = datasheet.write(build=build)
+    names = sorted(path.name for path in outputs(build).iterdir())
+    assert names == sorted([f"{cell}.{kind}" for cell in OURS for kind in ("rst", "svg")] + ["index.rst"])
+    assert sorted(path.name for path in written) == names
+    for path in outputs(build).iterdir():
+        first = path.read_text().splitlines()[0]
+        assert "Generated by ogee datasheet (ogee/datasheet.py)" in first
+        assert "build/char/compare.json" in first
+    index = (outputs(build) / "index.rst").read_text()
+    for cell in OURS:
+        assert row(index, cell)[1] == datasheet.spec_table.kit_cells([cell])[cell]
+    assert "recorded" in " ".join(row(index, "og_msdff_2"))
+    assert "recorded" not in " ".join(row(index, "og_mux2_2"))
+
+
+def test_two_runs_give_the_same_bytes(tree):
+    first, second = tree("one"), tree("two")
+    datasheet.write(build=first)
+    datasheet.write(build=second)
+    for path in sorted(outputs(first).iterdir()):
+        assert path.read_bytes() == (outputs(second) / path.name).read_bytes(), path.name
+
+
+def test_the_datasheets_show_what_was_interpolated_and_how_the_kit_was_read(tree):
+    build = tree()
+    datasheet.write(build=build)
+    tspc = (outputs(build) / "og_tspc_dff_2.rst").read_text()
+    assert row(tspc, "CLK", "to", "Q", "rise", "329.4")[6].endswith("*")
+    assert not row(tspc, "CLK", "to", "Q", "rise", "96.6")[6].endswith("*")
+    assert "Figures marked *" in tspc
+    assert "doc/benches.rst" in tspc
+    tbuf = (outputs(build) / "og_tbuf_4.rst").read_text()
+    assert row(tbuf, "A", "to", "Z", "rise", "96.6", "46.80")[6].endswith("*")
+    assert "load plus Z's rise capacitance" in tbuf
+    mux = (outputs(build) / "og_mux2_2.rst").read_text()
+    assert "Figures marked *" not in mux
+    assert "load plus" not in mux
+    assert "doc/benches.rst" not in mux
+
+
+def test_the_middle_point_quotes_the_kit_liberty(tree):
+    build = tree()
+    datasheet.write(build=build)
+    library = typical_kit()
+    cell = reader.cell(library, "sg13g2_mux2_2")
+    timing = datasheet.timing_of(library, cell, "X", "S", "combinational")
+    shipped = reader.table(library, timing, "cell_fall").values[1][1]
+    mux = (outputs(build) / "og_mux2_2.rst").read_text().split("at slow")[0]
+    assert row(mux, "S", "to", "X", "fall", "96.6")[9] == datasheet.ps(shipped)
+
+
+def test_driven_ratios_just_past_and_just_under_the_bound(tree):
+    build = tree()
+
+    def change(data):
+        kit = driven_arc(data, "typ", "sg13g2_mux2_2", "A0")
+        ours = driven_arc(data, "typ", "og_mux2_2", "A0")
+        ours["rise"] = kit["rise"] * 1.0001
+        ours["fall"] = kit["fall"] * 0.9999
+    rewrite(build, change)
+    datasheet.write(build=build)
+    mux = (outputs(build) / "og_mux2_2.rst").read_text().split("Driven delay")[1]
+    assert row(mux, "typ", "A0", "to", "X", "rise")[-1] == "no"
+    assert row(mux, "typ", "A0", "to", "X", "fall")[-1] == "yes"
+
+
+def test_a_capacitance_ratio_just_past_the_bound_is_shown(tree):
+    build = tree()
+    cell = reader.cell(typical_ours(), "og_mux2_2")
+    ours = {pin: float(reader.pin(cell, pin).attribute("capacitance")) for pin in ("A0", "A1")}
+
+    def change(data):
+        data["corners"]["typ"]["kit"]["sg13g2_mux2_2"]["capacitance"]["A0"] = ours["A0"] / 1.5001
+        data["corners"]["typ"]["kit"]["sg13g2_mux2_2"]["capacitance"]["A1"] = ours["A1"] / 1.4999
+    rewrite(build, change)
+    datasheet.write(build=build)
+    mux = (outputs(build) / "og_mux2_2.rst").read_text().split("Input capacitance")[1]
+    assert row(mux, "typ", "A0")[-2:] == ["1.500", "no"]
+    assert row(mux, "typ", "A1")[-1] == "yes"
+
+
+def test_a_negative_kit_hold_gives_a_difference_not_a_ratio(tree):
+    build = tree()
+    library = typical_ours()
+    cell = reader.cell(library, "og_tspc_dff_2")
+    timing = datasheet.timing_of(library, cell, "D", "CLK", "hold_rising")
+    ours = reader.table(library, timing, "rise_constraint").values[0][0]
+    assert ours > 0
+
+    def change(data):
+        data["corners"]["typ"]["kit"]["sg13g2_dfrbpq_2"]["constraints"]["hold_rise"] = ours - 0.081
+    rewrite(build, change)
+    datasheet.write(build=build)
+    tspc = (outputs(build) / "og_tspc_dff_2.rst").read_text().split("Setup and hold")[1]
+    line = row(tspc, "typ", "hold", "rise")
+    assert float(line[4]) < 0
+    assert line[5] == "+81.0"
+
+
+def test_the_command_reports_an_unknown_cell_in_one_line(capsys):
+    assert main(["datasheet", "og_nothing_2"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "unknown cell 'og_nothing_2'" in error
+
+
+def earlier(sentinel, build):
+    return {name: sentinel(outputs(build) / name, f"earlier {name}\n") for name in OUTPUTS}
+
+
+def unchanged(files):
+    assert {name: path.read_text() for name, path in files.items()} == {
+        name: f"earlier {name}\n" for name in files}
+    assert not [path for path in next(iter(files.values())).parent.iterdir() if path.name.endswith(".new")]
+
+
+@pytest.mark.parametrize("cells, message", [
+    (["og_nothing_2"], "unknown cell 'og_nothing_2'"),
+    (["og_mux2_2", "og_tspc_dff_4"], "og_tspc_dff_4 is not drawn yet"),
+])
+def test_unknown_or_undrawn_cells_fail_and_leave_the_files(tree, sentinel, cells, message):
+    build = tree()
+    files = earlier(sentinel, build)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.write(cells, build=build)
+    unchanged(files)
+
+
+def drop_arc(data):
+    arcs = data["corners"]["slow"]["kit"]["sg13g2_mux2_2"]["arcs"]
+    arcs[:] = [arc for arc in arcs if arc["related"] != "S"]
+
+
+def drop_point(data):
+    del kit_arc(data, "typ", "sg13g2_ebufn_4", "TE_B", "three_state_disable")["delay"]["middle"]
+
+
+def word_for_number(data):
+    kit_arc(data, "typ", "sg13g2_mux2_2", "A1", "combinational")["slew"]["last"]["fall"] = "fast"
+
+
+def true_for_number(data):
+    data["corners"]["slow"]["kit"]["sg13g2_dfrbpq_2"]["constraints"]["setup_rise"] = True
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["corners"]["typ"]["kit"].pop("sg13g2_mux2_2"), r"corners\.typ\.kit\.sg13g2_mux2_2 is missing"),
+    (drop_arc, r"corners\.slow\.kit\.sg13g2_mux2_2\.arcs has no arc S to X \(combinational\)"),
+    (drop_point, r"corners\.typ\.kit\.sg13g2_ebufn_4\.arcs\[2\]\.delay\.middle is missing"),
+    (lambda data: data["corners"].pop("slow"), r"corners\.slow is missing"),
+    (word_for_number, r"arcs\[1\]\.slew\.last\.fall is not a number \(\"fast\"\)"),
+    (true_for_number, r"constraints\.setup_rise is not a number \(true\)"),
+    (lambda data: data["points"].update(middle=[0.0966, 0.0936]), r"points\.middle is \[0\.0966, 0\.0936\]"),
+    (lambda data: data["corners"]["typ"]["driven"].pop("og_tbuf_4"), r"corners\.typ\.driven\.og_tbuf_4 is missing"),
+    (lambda data: driven_arc(data, "slow", "sg13g2_dfrbpq_2", "CLK").update(rise=-0.2),
+     r"driven\.sg13g2_dfrbpq_2\.arcs\[0\]\.rise must be above zero"),
+])
+def test_a_garbled_compare_file_fails_and_leaves_the_files(tree, sentinel, change, message):
+    build = tree()
+    files = earlier(sentinel, build)
+    rewrite(build, change)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.write(build=build)
+    unchanged(files)
+
+
+def test_a_compare_file_that_is_not_json_fails(tree, sentinel):
+    build = tree()
+    files = earlier(sentinel, build)
+    (build / "char" / "compare.json").write_text('{"corners": {"typ": ')
+    with pytest.raises(DatasheetError, match=r"compare\.json: not JSON"):
+        datasheet.write(build=build)
+    unchanged(files)
+
+
+def missing_compare(build):
+    (build / "char" / "compare.json").unlink()
+
+
+def missing_liberty(build):
+    (build / "lib" / "ogee_slow_1p08V_125C.lib").unlink()
+
+
+def missing_lef(build):
+    (build / "lef" / "og_tbuf_4.lef").unlink()
+
+
+def missing_cdl(build):
+    (build / "netlist" / "og_mux2_2.cdl").unlink()
+
+
+def missing_extracted(build):
+    (build / "extracted" / "sg13g2_ebufn_4.spice").unlink()
+
+
+def liberty_without_cell(build):
+    path = build / "lib" / "ogee_typ_1p20V_25C.lib"
+    path.write_text(path.read_text().replace("cell (og_msdff_2)", "cell (og_msdff_9)"))
+
+
+def liberty_without_arc(build):
+    path = build / "lib" / "ogee_slow_1p08V_125C.lib"
+    path.write_text(path.read_text().replace("timing_type : three_state_disable;",
+                                             "timing_type : three_state_enable;"))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (missing_compare, r"compare\.json: missing"),
+    (missing_liberty, r"ogee_slow_1p08V_125C\.lib: Liberty file not found"),
+    (missing_lef, r"og_tbuf_4\.lef: missing LEF"),
+    (missing_cdl, r"missing netlist .*og_mux2_2\.cdl"),
+    (missing_extracted, r"sg13g2_ebufn_4\.spice: missing"),
+    (liberty_without_cell, r"og_msdff_2: .*ogee_typ_1p20V_25C\.lib: no cell 'og_msdff_2'"),
+    (liberty_without_arc, r"ogee_slow_1p08V_125C\.lib: og_tbuf_4 has no three_state_disable arc from TE_B to Z"),
+])
+def test_a_missing_or_incomplete_source_fails_and_leaves_the_files(tree, sentinel, damage, message):
+    build = tree()
+    files = earlier(sentinel, build)
+    damage(build)
+    with pytest.raises(OgeeError, match=message):
+        datasheet.write(build=build)
+    unchanged(files)

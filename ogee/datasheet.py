@@ -1,9 +1,4 @@
-"""Datasheets of the drawn cells, each held against its nearest kit cell.
-
-Our figures are read from the Liberty of each corner, the kit cell's from build/char/compare.json,
-which `ogee char` writes from the same ngspice sessions, and the kit's shipped Liberty is quoted
-beside them. Every page, plot and the index are renamed into place together at the end, so a
-failure leaves the earlier files as they were."""
+"""Datasheets of the drawn cells against their nearest kit cells, with plots and an index."""
 
 import json
 import math
@@ -519,6 +514,22 @@ def driven_arcs(spec, arcs):
     return chosen
 
 
+KIT_LIBRARIES = {}
+
+
+def kit_library(path):
+    """The kit's shipped Liberty, parsed once per process while the file stays the same; it takes
+    most of a run's time to read."""
+    try:
+        stat = os.stat(path)
+    except OSError:
+        return reader.read(path)
+    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    if key not in KIT_LIBRARIES:
+        KIT_LIBRARIES[key] = reader.read(path)
+    return KIT_LIBRARIES[key]
+
+
 class Sources:
     """Every input of the datasheets, each read once."""
 
@@ -532,7 +543,7 @@ class Sources:
         self.ours = {corner.name: reader.read(self.build / "lib" / corner.liberty_name) for corner in self.corners}
         self.compare_path = self.build / "char" / "compare.json"
         self.compare = read_compare(self.compare_path, [corner.name for corner in self.corners])
-        self.kit = {corner.name: reader.read(kit_liberty(corner, self.pdk_root)) for corner in self.corners}
+        self.kit = {corner.name: kit_library(kit_liberty(corner, self.pdk_root)) for corner in self.corners}
         self.kit_lef = self.pdk_root / KIT_VIEWS / "lef" / "sg13g2_stdcell.lef"
         self.kit_cdl = self.pdk_root / KIT_VIEWS / "cdl" / "sg13g2_stdcell.cdl"
 
@@ -596,9 +607,10 @@ class CornerFigures:
         self.constraints = self.constraint_rows() if subject.spec.flop else []
         self.sweep = self.sweep_of() if corner.name == TYPICAL else None
 
-    def shipped(self, timing, kind, edge, pin_name, point="middle"):
-        """A figure of the kit's shipped Liberty, with a three-state output's own capacitance added."""
-        slew, load = self.points[point]
+    def shipped(self, timing, kind, edge, pin_name):
+        """A figure of the kit's shipped Liberty at the middle point, with a three-state output's own
+        capacitance added to the load."""
+        slew, load = self.points["middle"]
         pin = reader.pin(self.kit_cell, pin_name)
         return read_at(table(self.kit_library, timing, kind), slew, kit_load(pin, edge, load))
 
@@ -711,7 +723,7 @@ class CornerFigures:
         return {"our_loads": list(our_table.index_2), "ours": ours, "kit_loads": loads, "kit": theirs}
 
 
-def sheet(name, sources):
+def make_sheet(name, sources):
     subject = sources.subject(name)
     size = sizes(subject, sources)
     figures = {corner.name: CornerFigures(subject, corner, sources) for corner in sources.corners}
@@ -1111,11 +1123,11 @@ def index_text(sheets, sources):
     header = [["cell", "kit cell", "sites", "area (um^2)"] + [f"driven, {corner.name}" for corner in corners]
               + [f"energy, {TYPICAL}"]]
     rows = []
-    for sheet_ in sheets:
-        rows.append([sheet_.name, sheet_.kit, f"{sheet_.sites[0]} / {sheet_.sites[1]}",
-                     f"{fixed(sheet_.areas[0], 2)} / {fixed(sheet_.areas[1], 2)}"]
-                    + [worst_text(sheet_.worst[corner.name]) for corner in corners]
-                    + [ratio_text(sheet_.energy_ratio)])
+    for sheet in sheets:
+        rows.append([sheet.name, sheet.kit, f"{sheet.sites[0]} / {sheet.sites[1]}",
+                     f"{fixed(sheet.areas[0], 2)} / {fixed(sheet.areas[1], 2)}"]
+                    + [worst_text(sheet.worst[corner.name]) for corner in corners]
+                    + [ratio_text(sheet.energy_ratio)])
     lines += simple_table(header, rows)
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -1157,7 +1169,10 @@ def install_together(texts):
 
 
 def write(cells=None, build=BUILD, pdk_root=None, description=spec_table.DESCRIPTION, limits=corner_table.LIMITS):
-    """The requested datasheets, their plots and the index, into build/doc/datasheets together."""
+    """The requested datasheets, their plots and the index, into build/doc/datasheets.
+
+    Every file is written under a temporary name and renamed only after all of them are made, so
+    a failure leaves the earlier files as they were."""
     names = chosen(cells)
     if pdk_root is None:
         if not os.environ.get("PDK_ROOT"):
@@ -1167,14 +1182,14 @@ def write(cells=None, build=BUILD, pdk_root=None, description=spec_table.DESCRIP
     sheets = []
     for name in names:
         try:
-            sheets.append(sheet(name, sources))
+            sheets.append(make_sheet(name, sources))
         except (reader.LibertyError, LogicError) as error:
             raise DatasheetError(f"{name}: {error}") from None
     folder = Path(build) / OUTPUT
     texts = {}
-    for sheet_ in sheets:
-        texts[folder / f"{sheet_.name}.rst"] = sheet_.rst
-        texts[folder / f"{sheet_.name}.svg"] = sheet_.svg
+    for sheet in sheets:
+        texts[folder / f"{sheet.name}.rst"] = sheet.rst
+        texts[folder / f"{sheet.name}.svg"] = sheet.svg
     texts[folder / "index.rst"] = index_text(sheets, sources)
     install_together(texts)
     return list(texts)

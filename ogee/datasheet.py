@@ -13,7 +13,7 @@ from ogee import liberty as reader
 from ogee.cells import CELLS, ROOT, drawn
 from ogee.char import corners as corner_table
 from ogee.char import spec as spec_table
-from ogee.char.engine import EngineError, interpolate, kit_liberty, same_condition
+from ogee.char.engine import EngineError, interpolate, kit_liberty, same_condition, table_load
 from ogee.char.logic import LogicError, states
 from ogee.errors import OgeeError
 
@@ -141,12 +141,12 @@ def read_at(table, slew, load):
 
 
 def kit_load(pin_group, edge, load):
-    """The load at which the kit reads a table of this output. Its three-state tables count the
-    output's own capacitance of that edge in their load axis."""
-    if pin_group.attribute("three_state") is None:
-        return load
-    name = f"{edge}_capacitance" if pin_group.attribute(f"{edge}_capacitance") is not None else "capacitance"
-    return load + number_of(pin_group, name)
+    """The load at which the kit's table of this output is read (Z's own capacitance added on a
+    three-state output, as the engine check does)."""
+    try:
+        return table_load(pin_group, edge, load)
+    except EngineError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def number_of(group, name):

@@ -16,6 +16,7 @@ from ogee.char import spec as spec_table
 from ogee.char.engine import EngineError, interpolate, kit_liberty, same_condition, table_load
 from ogee.char.logic import LogicError, states
 from ogee.errors import OgeeError
+from ogee.files import install_all
 
 BUILD = ROOT / "build"
 OUTPUT = Path("doc") / "datasheets"
@@ -1151,23 +1152,6 @@ def chosen(cells):
     return names
 
 
-def install_together(texts):
-    """Writes every file under a temporary name, then renames them all."""
-    staged = []
-    try:
-        for target, text in texts.items():
-            target.parent.mkdir(parents=True, exist_ok=True)
-            temporary = target.with_name(f".{target.name}.new")
-            temporary.write_text(text)
-            staged.append((temporary, target))
-    except BaseException:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise
-    for temporary, target in staged:
-        os.replace(temporary, target)
-
-
 def write(cells=None, build=BUILD, pdk_root=None, description=spec_table.DESCRIPTION, limits=corner_table.LIMITS):
     """The requested datasheets, their plots and the index, into build/doc/datasheets.
 
@@ -1191,5 +1175,5 @@ def write(cells=None, build=BUILD, pdk_root=None, description=spec_table.DESCRIP
         texts[folder / f"{sheet.name}.rst"] = sheet.rst
         texts[folder / f"{sheet.name}.svg"] = sheet.svg
     texts[folder / "index.rst"] = index_text(sheets, sources)
-    install_together(texts)
+    install_all(texts)
     return list(texts)

@@ -1,6 +1,5 @@
 """`ogee char`: extraction, one ngspice session per corner in parallel, then every view at once."""
 
-import os
 import shutil
 import subprocess
 import time
@@ -15,6 +14,7 @@ from ogee.char.library import area, liberty
 from ogee.char.measure import Plan, plan_cell, plan_driven
 from ogee.char.spice import progress
 from ogee.errors import OgeeError
+from ogee.files import install_all
 
 BUILD = ROOT / "build"
 CONFIG = "signoff/ogee.toml"
@@ -146,16 +146,4 @@ def install_together(texts, build, cells, corners):
     outputs = dict(texts)
     for cell in cells:
         outputs[build / "verilog" / f"{cell}.v"] = verilog.verilog_text(library, cell)
-    staged = []
-    try:
-        for target, text in outputs.items():
-            target.parent.mkdir(parents=True, exist_ok=True)
-            temporary = target.with_name(f".{target.name}.new")
-            temporary.write_text(text)
-            staged.append((temporary, target))
-    except BaseException:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise
-    for temporary, target in staged:
-        os.replace(temporary, target)
+    install_all(outputs)

@@ -1,13 +1,14 @@
-Benches of the TSPC study
-=========================
+Benches
+=======
 
-The benches show what the TSPC flop is for and where it stops working: how fast it divides, how
-slow a clock it survives, and how far its outputs move at clock edges that must leave them alone.
-Each one is a `[[bench]]` of ``signoff/ogee.toml``, so it runs once per corner inside
-``signoff run``, on the netlists that ``signoff extract`` writes. The figures that the datasheets
-and the ``ogee`` commands use are rows of the spec table, which ``signoff run`` leaves in
-``build/signoff/ogee/spec/values.csv``. Rows without a limit are marked ``stretch`` and only
-recorded.
+The benches of the TSPC study show what the TSPC flop is for and where it stops working: how fast
+it divides, how slow a clock it survives, and how far its outputs move at clock edges that must
+leave them alone. The versus_kit bench holds every drawn cell against its nearest kit cell. Each
+bench is a `[[bench]]` of ``signoff/ogee.toml``, so it runs once per corner inside ``signoff
+run``, on the netlists that ``signoff extract`` writes. Their figures are rows of the spec table,
+which ``signoff run`` leaves in ``build/signoff/ogee/spec/values.csv``, where the ``ogee``
+commands read them. The datasheets point here for them instead of copying them, because they are
+made before ``signoff run``. Rows without a limit are marked ``stretch`` and only recorded.
 
 Every bench is Python around plain ngspice decks (``ogee/bench/``). One transient is one deck in
 its own folder, with its log checked and its probed nets read back from ``wrdata``. Any ngspice
@@ -477,6 +478,120 @@ low QN starts its span at 0.40 V. From there it leaks up far enough within a few
 leaves 10% of VDD, which sets the divider's floor at 41 MHz, six times the driven pattern's.
 The four points took 75 s of wall time together, the two patterns of each point side by side.
 
+Versus kit
+----------
+
+The divider needs these cells because the kit's are too slow, so the versus_kit bench sets each
+drawn cell beside its nearest kit cell (``kit`` in ``cells/char.toml``), both extracted, in the
+same decks. The point is a 96.6 ps input ramp (20% to 80%) and 46.8 fF on the output, for every
+cell. Each deck holds four instances: our cell and the kit cell with the ramp at the pin (bare),
+and each again with its own kit sg13g2_buf_2 between the ramp and the pin (driven). Both delays
+run from the ramp's 50% point to the output's 50% point, so the driven delay is the one the
+divider sees, including what our input capacitance costs the gate that drives it. Each side state
+that sensitises the arc is run, and each cell takes its slowest state for each output edge.
+
+The arcs that carry the divider's signals are bounded: CLK to Q of og_tspc_dff_2, A0 and A1 to X
+of og_mux2_2 and A to Z of og_tbuf_4 (``bounded`` in ``cells/char.toml``). Their worst driven
+ratio of ours over the kit's must stay below 1.0, and each input pin's capacitance (charge over
+swing from its ramp, the mean of both edges) within 1.5 times the kit pin's. The select and
+enable arcs are recorded without a bound, because the block drives S and TE_B from static
+registers, and so is og_msdff_2, because sg13g2_dfrbpq_2 is itself a transmission-gate
+master-slave flop.
+
+Setup and hold of the flops are compared as differences in ps, ours minus the kit's, because a
+hold time can be negative. Both come from the same rule as the Liberty's (the data-to-clock
+offset at which clock-to-Q has grown by 5%, with Q ending at the captured value), at 18.6 ps on
+both pins and 1 fF, found by 10 bisection steps. A disable arc never crosses half supply on a
+loaded output, so its delay runs to the moment the current of a source pinning Z at mid-supply
+has fallen to a tenth of its enabled value, which does not depend on the load.
+
+The bench also simulates again the driven delays that the datasheets print from the
+characterisation's ``build/char/compare.json``, and ``*_datasheet`` rows hold the two within 2%.
+Every arc, state and edge goes into ``versus_kit.csv`` in the bench's run folder.
+
+.. list-table:: versus_kit (``signoff run signoff/ogee.toml`` on 20 December 2026, 8 cores)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - bound
+   * - og_tspc_dff_2 CLK to Q, driven ratio
+     - 0.969
+     - 0.987
+     - below 1.0
+   * - og_tspc_dff_2 CLK to Q, bare ratio
+     - 0.975
+     - 1.006
+     - recorded
+   * - og_tspc_dff_2 largest capacitance ratio (CLK)
+     - 1.396
+     - 1.385
+     - 1.5
+   * - og_tspc_dff_2 setup and hold minus the kit's
+     - -85.1 and +20.4 ps
+     - -146.3 and +22.7 ps
+     - recorded
+   * - og_msdff_2 CLK to Q, driven ratio
+     - 1.112
+     - 1.134
+     - recorded
+   * - og_msdff_2 largest capacitance ratio (D)
+     - 3.300
+     - 3.406
+     - recorded
+   * - og_msdff_2 setup and hold minus the kit's
+     - -119.7 and +35.2 ps
+     - -191.5 and +68.1 ps
+     - recorded
+   * - og_mux2_2 A0 and A1 to X, driven ratio
+     - 1.100
+     - 1.117
+     - below 1.0 (missed)
+   * - og_mux2_2 A0 and A1 to X, bare ratio
+     - 1.137
+     - 1.162
+     - recorded
+   * - og_mux2_2 S to X, driven ratio
+     - 1.075
+     - 1.087
+     - recorded
+   * - og_mux2_2 largest capacitance ratio (S)
+     - 1.136
+     - 1.148
+     - 1.5
+   * - og_tbuf_4 A to Z, driven ratio
+     - 0.972
+     - 0.969
+     - below 1.0
+   * - og_tbuf_4 A to Z, bare ratio
+     - 0.964
+     - 0.959
+     - recorded
+   * - og_tbuf_4 TE_B enable, driven ratio
+     - 1.047
+     - 1.047
+     - recorded
+   * - og_tbuf_4 largest capacitance ratio (A)
+     - 0.949
+     - 0.947
+     - 1.5
+   * - og_tbuf_4 and sg13g2_ebufn_4 disable, slower edge
+     - 88.2 and 79.3 ps
+     - 117.5 and 107.8 ps
+     - recorded
+
+The TSPC flop and the driver meet their bounds at both corners, and the select misses by 10% to
+12% on A0 and A1 rising, which stands in ``signoff/pending``. The select's first stage is
+0.84/0.50 um against the kit's 1.0/0.74 um. og_msdff_2's D enters through a transmission gate, so
+while the gate is open D also charges the master latch's node behind it, where the kit flop's D
+sees only the gates of two 0.42 um transistors. That is why its capacitance ratio is 3.3.
+
+The bare delays at typ agree within 0.1% with single plain decks on the same netlists: og_mux2_2
+A0 to X 212.6 and 221.2 ps against 212.5 and 221.3 ps, sg13g2_mux2_2 187.0 and 214.5 ps against
+187.0 and 214.7 ps, og_tbuf_4 168.4 and 159.2 ps, and sg13g2_ebufn_4 174.7 and 167.0 ps. At slow,
+og_mux2_2 A0 rising is 324.3 ps and sg13g2_mux2_2's 279.2 ps, as the plain decks gave.
+
 Second opinions
 ---------------
 
@@ -519,6 +634,30 @@ each is tight enough to catch a factor of 2 or a swapped edge.
      - a plain deck reading X 1 ns into the clock-high phase
      - 10%
      - ``tests/test_bench_second.py``
+   * - versus_kit bare delay, og_mux2_2 A0 to X rising, typ
+     - a plain deck
+     - 1%
+     - ``tests/test_versus_kit.py``
+   * - versus_kit driven delays, every cell and corner
+     - the characterisation session's, which the datasheets print
+     - 2%
+     - ``versus_kit_*_datasheet`` rows
+   * - versus_kit capacitance, og_mux2_2 A0, typ
+     - the committed Liberty
+     - 15%
+     - ``tests/test_versus_kit.py``
+   * - versus_kit disable delay, og_tbuf_4, typ
+     - the committed Liberty's three_state_disable tables
+     - 5%
+     - ``tests/test_versus_kit.py``
+   * - versus_kit setup, og_tspc_dff_2 D rising, typ
+     - the committed Liberty
+     - 5 ps
+     - ``tests/test_versus_kit.py``
+   * - internal energy, og_mux2_2 A0 to X falling, typ
+     - the supply current of a plain deck integrated by hand, less leakage
+     - 10%
+     - ``tests/test_energy.py``
 
 Run time
 --------

@@ -193,6 +193,12 @@ slow    kit Liberty        415        404        191         179         -100   
 The sg13g2_dfrbpq_2 rows other than "kit Liberty" are our engine's runs of the kit's extracted
 cell with RESET_B tied high.
 
+The searches' fixed 25 ps step is too coarse for the kit flop's hold. With D rising at the
+sharpest slews, plain decks with a 2 ps step show clock-to-Q still within 5% when D moves 9.8 ps
+after the clock, while our search gives 14.8 ps, and the versus_kit bench's own search with 2 ps
+steps gives about 7 ps. ``tests/test_char_setup.py`` keeps that case as a listed miss. The same
+plain-deck check of og_tspc_dff_2's setup, D rising, passes within 5 ps.
+
 Run time
 --------
 

@@ -663,10 +663,11 @@ Run time
 --------
 
 signoff runs each bench once per corner, and our own points once. The times below are the wall
-time of each bench command in the clean-clone ``.ci/run`` of commit 07881ca on two cores
-(20 December 2026), where the whole ``signoff run`` took 199 s and the spec check 190 s of it.
-Each bench's ``minutes`` in ``signoff/ogee.toml`` is about twice its longest time here, and never
-under one minute.
+time of each bench command in the clean-clone ``.ci/run`` of commit 385dd43 on two cores
+(20 December 2026), where the whole ``signoff run`` took 544 s and the spec check 529 s of it.
+signoff runs several benches at once, so each one shares the two cores with others, and
+versus_kit ran its two corners side by side at the end. Each bench's ``minutes`` in
+``signoff/ogee.toml`` is about twice its longest time here, and never under one minute.
 
 .. list-table::
    :header-rows: 1
@@ -677,37 +678,42 @@ under one minute.
      - other points
      - ``minutes``
    * - toggle
-     - 82 s
-     - 103 s
+     - 135 s
+     - 98 s
      -
-     - 4
+     - 5
    * - hold_floor
-     - 31 s
-     - 45 s
-     - 22 s (typ at 1.32 V and 125 C)
+     - 47 s
+     - 34 s
+     - 25 s (typ at 1.32 V and 125 C)
      - 2
    * - hold_floor_fast_hot
      -
      -
-     - 17 s (our own point)
+     - 19 s (our own point)
      - 1
    * - paper
-     - 12 s
-     - 12 s
+     - 13 s
+     - 13 s
      -
      - 1
    * - glitch
-     - 12 s
-     - 6 s
+     - 4 s
+     - 4 s
      -
      - 1
    * - glitch_fast_own
      -
      -
-     - 7 s (our own point)
+     - 3 s (our own point)
      - 1
    * - clock_slew
-     - 11 s
-     - 10 s
+     - 12 s
+     - 14 s
      -
      - 1
+   * - versus_kit
+     - 248 s
+     - 249 s
+     -
+     - 9

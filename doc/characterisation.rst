@@ -210,15 +210,17 @@ timed at the typical corner before the budget was fixed.
 session                     runs    wall      peak memory
 ==========================  ======  ========  ===========
 calibration, typ            200     29.0 s    20.7 MB
-typ                         1488    537.4 s   83.2 MB
-slow                        1488    543.2 s   83.1 MB
-clock slew, own fast run    17      18.3 s    81.9 MB
+typ                         1601    262.6 s   84.2 MB
+slow                        1601    297.1 s   84.2 MB
+clock slew, own fast run    17      22.8 s    82.6 MB
 ==========================  ======  ========  ===========
 
-These were run on an 8-core machine with the three sessions in parallel, and the whole command
-took 547 s. In the ``.ci/run`` of commit b5e2d92 on a clean clone limited to 2 cores, the same
-sessions took 568 s (typ), 530 s (slow) and 45 s (own fast run), and the command 575 s. That
-whole CI run took 762 s: installs 11 s, pytest 35 s, the build with characterisation 579 s and
-``signoff run`` 148 s. A session's memory grows with the length of its control script, about 25 kB for each
-unrolled run, and not with the simulations: 500 runs of one block in a ``repeat`` loop peaked at
-17 MB, against 30 MB for the same 500 runs written out.
+The sessions' figures come from the clean-clone ``.ci/run`` of commit 385dd43 on 2 cores
+(20 December 2026), where the three sessions ran in parallel and the whole command took 301.5 s.
+Of the 1601 runs of a corner, 113 are the kit cells at the datasheets' points with their leakage,
+and the driven delays of both cells. That whole CI run took 1089 s: installs 8 s, pytest 232 s,
+the build with characterisation and datasheets 305 s, and ``signoff run`` 544 s.
+
+A session's memory grows with the length of its control script, about 25 kB for each unrolled
+run, and not with the simulations: 500 runs of one block in a ``repeat`` loop peaked at 17 MB,
+against 30 MB for the same 500 runs written out.

@@ -32,34 +32,38 @@ quit
 """
 
 
+def searched(tmp_path, name, kind):
+    """The engine's search of one constraint, D rising, at the sharpest slews and typ."""
+    cell = spec.load([name], run.extract([name]))[name]
+    plan = measure.Plan(corners.select(["typ"])[0], tmp_path / "search")
+    measure.add_testbench(plan, cell)
+    measure.constraint_runs(plan, cell, name, points=[(0, 0)])
+    return cell, plan.results(plan.session.run())[(kind, name, "D", "rise", 0, 0)]
+
+
+def edges(cell):
+    clock_full = measure.ramp(cell.constraint_slews("CLK")[0])
+    data_full = measure.ramp(cell.constraint_slews("D")[0])
+    timing = {"clock_top": f"{0.2e-9 + clock_full:.6g}", "clock_down": f"{1.2e-9 + clock_full:.6g}",
+              "edge_top": f"{2e-9 + clock_full:.6g}", "data_low": f"{1.4e-9 + data_full:.6g}"}
+    return 2e-9 + clock_full / 2, data_full, timing
+
+
 @needs_tools
 def test_setup_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, built, plain_deck):
     built(CELL)
-    extracted = run.extract([CELL])
-    cell = spec.load([CELL], extracted)[CELL]
-    typ = corners.select(["typ"])[0]
-    plan = measure.Plan(typ, tmp_path / "search")
-    measure.add_testbench(plan, cell)
-    measure.constraint_runs(plan, cell, CELL, points=[(0, 0)])
-    results = plan.results(plan.session.run())
-    setup = results[("setup", CELL, "D", "rise", 0, 0)]
-
-    clock_full = measure.ramp(cell.constraint_slews("CLK")[0])
-    data_full = measure.ramp(cell.constraint_slews("D")[0])
-    centre = 2e-9 + clock_full / 2
+    cell, setup = searched(tmp_path, CELL, "setup")
+    centre, data_full, timing = edges(cell)
     offsets = {"settled": 0.8e-9, "earlier": setup * 1e-9 + 5e-12, "later": setup * 1e-9 - 5e-12}
     growth = {}
     for name, offset in offsets.items():
         start = centre - offset - data_full / 2
-        deck = PLAIN.format(cell=CELL, netlist=cell.netlist, clock_top=f"{0.2e-9 + clock_full:.6g}",
-                            clock_down=f"{1.2e-9 + clock_full:.6g}", edge_top=f"{2e-9 + clock_full:.6g}",
-                            data_start=f"{start:.6g}", data_top=f"{start + data_full:.6g}")
+        deck = PLAIN.format(cell=CELL, netlist=cell.netlist, data_start=f"{start:.6g}",
+                            data_top=f"{start + data_full:.6g}", **timing)
         growth[name] = plain_deck(tmp_path / name, deck)["c2q"]
     print(f"setup {setup:.4f} ns; clock-to-Q in s: {growth}")
     assert growth["earlier"] <= 1.05 * growth["settled"]
     assert growth["later"] > 1.05 * growth["settled"]
-
-
 
 # The same cross-check on the kit flop's hold, D rising, which the datasheets quote: the
 # edge captures 0 and D rises `offset` after the clock's midpoint.
@@ -90,26 +94,14 @@ KIT_FLOP = "sg13g2_dfrbpq_2"
                    "(D rising, 18.6 ps slews) near 15 ps, while 2 ps steps put it near 7 ps, so the datasheets' "
                    "kit hold is about 8 ps too late (og_tspc_dff_2's setup, D rising, agrees with a 2 ps search within 1.5 ps)")
 def test_kit_hold_is_where_clock_to_q_has_grown_by_five_percent(tmp_path, plain_deck):
-    extracted = run.extract([KIT_FLOP])
-    cell = spec.load([KIT_FLOP], extracted)[KIT_FLOP]
-    typ = corners.select(["typ"])[0]
-    plan = measure.Plan(typ, tmp_path / "search")
-    measure.add_testbench(plan, cell)
-    measure.constraint_runs(plan, cell, KIT_FLOP, points=[(0, 0)])
-    results = plan.results(plan.session.run())
-    hold = results[("hold", KIT_FLOP, "D", "rise", 0, 0)]
-
-    clock_full = measure.ramp(cell.constraint_slews("CLK")[0])
-    data_full = measure.ramp(cell.constraint_slews("D")[0])
-    centre = 2e-9 + clock_full / 2
+    cell, hold = searched(tmp_path, KIT_FLOP, "hold")
+    centre, data_full, timing = edges(cell)
     offsets = {"settled": 1.5e-9, "later": hold * 1e-9 + 5e-12, "earlier": hold * 1e-9 - 5e-12}
     growth = {}
     for name, offset in offsets.items():
         start = centre + offset - data_full / 2
-        deck = HOLD.format(cell=KIT_FLOP, netlist=cell.netlist, clock_top=f"{0.2e-9 + clock_full:.6g}",
-                           clock_down=f"{1.2e-9 + clock_full:.6g}", edge_top=f"{2e-9 + clock_full:.6g}",
-                           data_low=f"{1.4e-9 + data_full:.6g}", data_start=f"{start:.6g}",
-                           data_top=f"{start + data_full:.6g}")
+        deck = HOLD.format(cell=KIT_FLOP, netlist=cell.netlist, data_start=f"{start:.6g}",
+                           data_top=f"{start + data_full:.6g}", **timing)
         growth[name] = plain_deck(tmp_path / name, deck)["c2q"]
     print(f"hold {hold:.4f} ns; clock-to-Q in s: {growth}")
     assert growth["later"] <= 1.05 * growth["settled"]

@@ -474,8 +474,6 @@ def clock_to_q_runs(plan, spec, bench, points=None, drive=False):
         emitter.lines.append(f"alter {load_cap(output)} = {number(load * PF)}")
         size = step(min(clock_slew, data_slew), load)
         emitter.lines.append(f"tran {number(size)} {number(end)} 0 {number(size)}")
-        leakage = emitter.measure(f"meas tran {{name}} find i(vvdd) at={number(edges[0] - 0.01 * NS)}")
-        leakage = f"(-{leakage})"
         base = (spec.name, output, clock, "")
         if drive:
             for edge_out, rise_at in (("rise", edges[2]), ("fall", edges[4])):
@@ -485,6 +483,8 @@ def clock_to_q_runs(plan, spec, bench, points=None, drive=False):
             emitter.lines.append("destroy all")
             plan.session.add(bench, emitter.block(1))
             continue
+        leakage = emitter.measure(f"meas tran {{name}} find i(vvdd) at={number(edges[0] - 0.01 * NS)}")
+        leakage = f"(-{leakage})"
         for edge_out, rise_at, fall_at in (("rise", edges[2], edges[3]), ("fall", edges[4], edges[5])):
             delay = emitter.measure(meas_delay("{name}", clock, "rise", output, edge_out, levels,
                                                rise_at - 0.01 * NS))

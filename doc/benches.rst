@@ -663,8 +663,8 @@ Run time
 --------
 
 signoff runs each bench once per corner, and our own points once. The times below are the wall
-time of each bench command in the clean-clone ``.ci/run`` of commit 385dd43 on two cores
-(20 December 2026), where the whole ``signoff run`` took 544 s and the spec check 529 s of it.
+time of each bench command in the clean-clone ``.ci/run`` of commit 956f722 on two cores
+(20 December 2026), where the whole ``signoff run`` took 503 s and the spec check 489 s of it.
 signoff runs several benches at once, so each one shares the two cores with others, and
 versus_kit ran its two corners side by side at the end. Each bench's ``minutes`` in
 ``signoff/ogee.toml`` is about twice its longest time here, and never under one minute.
@@ -678,42 +678,42 @@ versus_kit ran its two corners side by side at the end. Each bench's ``minutes``
      - other points
      - ``minutes``
    * - toggle
-     - 135 s
-     - 98 s
+     - 156 s
+     - 110 s
      -
-     - 5
+     - 6
    * - hold_floor
-     - 47 s
-     - 34 s
-     - 25 s (typ at 1.32 V and 125 C)
+     - 42 s
+     - 36 s
+     - 23 s (typ at 1.32 V and 125 C)
      - 2
    * - hold_floor_fast_hot
      -
      -
-     - 19 s (our own point)
+     - 20 s (our own point)
      - 1
    * - paper
      - 13 s
-     - 13 s
+     - 15 s
      -
      - 1
    * - glitch
-     - 4 s
-     - 4 s
+     - 5 s
+     - 3 s
      -
      - 1
    * - glitch_fast_own
      -
      -
-     - 3 s (our own point)
+     - 4 s (our own point)
      - 1
    * - clock_slew
-     - 12 s
-     - 14 s
+     - 10 s
+     - 17 s
      -
      - 1
    * - versus_kit
-     - 248 s
-     - 249 s
+     - 193 s
+     - 196 s
      -
      - 9

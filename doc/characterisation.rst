@@ -210,16 +210,16 @@ timed at the typical corner before the budget was fixed.
 session                     runs    wall      peak memory
 ==========================  ======  ========  ===========
 calibration, typ            200     29.0 s    20.7 MB
-typ                         1601    262.6 s   84.2 MB
-slow                        1601    297.1 s   84.2 MB
-clock slew, own fast run    17      22.8 s    82.6 MB
+typ                         1601    256.2 s   84.2 MB
+slow                        1601    259.0 s   84.2 MB
+clock slew, own fast run    17      8.5 s     82.6 MB
 ==========================  ======  ========  ===========
 
-The sessions' figures come from the clean-clone ``.ci/run`` of commit 385dd43 on 2 cores
-(20 December 2026), where the three sessions ran in parallel and the whole command took 301.5 s.
+The sessions' figures come from the clean-clone ``.ci/run`` of commit 956f722 on 2 cores
+(20 December 2026), where the three sessions ran in parallel and the whole command took 263.0 s.
 Of the 1601 runs of a corner, 113 are the kit cells at the datasheets' points with their leakage,
-and the driven delays of both cells. That whole CI run took 1089 s: installs 8 s, pytest 232 s,
-the build with characterisation and datasheets 305 s, and ``signoff run`` 544 s.
+and the driven delays of both cells. That whole CI run took 972 s: installs 6 s, pytest 197 s,
+the build with characterisation and datasheets 266 s, and ``signoff run`` 503 s.
 
 A session's memory grows with the length of its control script, about 25 kB for each unrolled
 run, and not with the simulations: 500 runs of one block in a ``repeat`` loop peaked at 17 MB,

@@ -541,6 +541,18 @@ def side_name(side):
 
 # delay decks
 
+def place_slots(deck, pair, pin, side, wave, end, load=LOAD, pinned=None):
+    """All four instances: side inputs held, `wave` on the pin (through the buffer when driven),
+    the pin's source probed, and the bare pin's current for its charge."""
+    for role, way in SLOTS:
+        spec = pair.spec(role)
+        waves = {name: held(deck.point.vdd * side[name], end) for name in spec.inputs if name != pin}
+        waves[pin] = wave
+        deck.place(tag(role, way), spec, waves, load, driven=pin if way == "driven" else None, pinned=pinned)
+        deck.probe(f"v({source_node(role, way, pin)})")
+        if way == "bare":
+            deck.probe(f"i({source_name(tag(role, way), pin)})")
+
 def data_deck(point, pair, driver, pin, output, side, folder):
     """A data arc under one side state: the pin rises, then falls, in one transient."""
     vdd = point.vdd
@@ -550,15 +562,9 @@ def data_deck(point, pair, driver, pin, output, side, folder):
     second = start + window
     end = second + window
     deck = Deck(point, driver)
+    place_slots(deck, pair, pin, side, points(0.0, [(start, vdd), (second, 0.0)], end, full), end)
     for role, way in SLOTS:
-        spec = pair.spec(role)
-        waves = {name: held(vdd * side[name], end) for name in spec.inputs if name != pin}
-        waves[pin] = points(0.0, [(start, vdd), (second, 0.0)], end, full)
-        deck.place(tag(role, way), spec, waves, LOAD, driven=pin if way == "driven" else None)
-        deck.probe(f"v({source_node(role, way, pin)})")
         deck.probe(f"v({node(tag(role, way), output)})")
-        if way == "bare":
-            deck.probe(f"i({source_name(tag(role, way), pin)})")
     state = condition(side)
     measured = deck.run(folder, f"versus_kit, {pair.ours.name} and {pair.kit.name}, {pin} to {output} "
                                 f"when {state or 'always'}, {point.name}", end)
@@ -587,19 +593,14 @@ def enable_deck(point, pair, driver, output, side, folder):
     full = ramp(SLEW)
     enable_at = 0.7e-9
     end = enable_at + full + settle(LOAD)
+    for role in ROLES:
+        if pair.spec(role).function[output](side) != value:
+            raise BenchError(f"{pair.spec(role).name}: {output} is not {int(value)} when {condition(side)}")
     deck = Deck(point, driver)
+    place_slots(deck, pair, pin, side, points(vdd, [(enable_at, 0.0)], end, full), end)
     for role, way in SLOTS:
-        spec = pair.spec(role)
-        if spec.function[output](side) != value:
-            raise BenchError(f"{spec.name}: {output} is not {int(value)} when {condition(side)}")
-        waves = {name: held(vdd * side[name], end) for name in spec.inputs if name != pin}
-        waves[pin] = points(vdd, [(enable_at, 0.0)], end, full)
-        deck.place(tag(role, way), spec, waves, LOAD, driven=pin if way == "driven" else None)
         deck.hold(tag(role, way), output, 0.0 if value else vdd, enable_at, end)
-        deck.probe(f"v({source_node(role, way, pin)})")
         deck.probe(f"v({node(tag(role, way), output)})")
-        if way == "bare":
-            deck.probe(f"i({source_name(tag(role, way), pin)})")
     state = condition(side)
     measured = deck.run(folder, f"versus_kit, {pair.ours.name} and {pair.kit.name}, {pin} enables {output} "
                                 f"when {state}, {point.name}", end)
@@ -623,16 +624,10 @@ def disable_deck(point, pair, driver, output, side, folder, load=LOAD):
     disable_at = 0.5e-9
     end = disable_at + full + 1.0e-9
     deck = Deck(point, driver)
+    place_slots(deck, pair, pin, side, points(0.0, [(disable_at, vdd)], end, full), end, load,
+                pinned={output: vdd / 2})
     for role, way in SLOTS:
-        spec = pair.spec(role)
-        waves = {name: held(vdd * side[name], end) for name in spec.inputs if name != pin}
-        waves[pin] = points(0.0, [(disable_at, vdd)], end, full)
-        deck.place(tag(role, way), spec, waves, load, driven=pin if way == "driven" else None,
-                   pinned={output: vdd / 2})
-        deck.probe(f"v({source_node(role, way, pin)})")
         deck.probe(f"i({source_name(tag(role, way), 'pin_' + output)})")
-        if way == "bare":
-            deck.probe(f"i({source_name(tag(role, way), pin)})")
     state = condition(side)
     measured = deck.run(folder, f"versus_kit, {pair.ours.name} and {pair.kit.name}, {pin} disables {output} "
                                 f"when {state}, {point.name}", end)

@@ -261,6 +261,26 @@ class Strip:
         left, right = gate_edges(x, length)
         canvas.box("GatPoly", left, low, right, high)
 
+    def junctions(self):
+        """Each gate's device with the drain and source diffusion beside it, as Magic extracts them.
+
+        Returns [(gate net, (left net, area, perimeter), (right net, area, perimeter))] in um^2 and um,
+        where a diffusion between two gates is shared equally by both devices."""
+        if not self.gates:
+            raise LayoutError("strip is not drawn yet")
+        terms = [item for item in self.items if item[0] == "t"]
+        edges = [gate_edges(x, length) for _, x, length in self.gates]
+        bounds = [self.left] + [edge for pair in edges for edge in pair] + [self.right]
+        width = self.top - self.bottom
+        shares = []
+        for index, term in enumerate(terms):
+            span = bounds[2 * index + 1] - bounds[2 * index]
+            if span <= 0:
+                raise LayoutError(f"diffusion of {term[1]} has no length")
+            users = (index > 0) + (index < len(terms) - 1)
+            shares.append((term[1], span * width / users, 2 * (span + width) / users))
+        return [(net, shares[index], shares[index + 1]) for index, (net, _, _) in enumerate(self.gates)]
+
     def terminal_x(self, net):
         found = [x for name, places in self.terminals.values() if name == net for x in places]
         if not found:

@@ -66,6 +66,16 @@ def _datasheet(args):
     return 0
 
 
+def _sizing(args):
+    from ogee import sizing, sizing_report
+    if args.step == "report":
+        if args.keep:
+            sizing_report.keep()
+        print(f"ogee sizing: {sizing_report.write()}")
+        return 0
+    return sizing.main(args.step, args.jobs)
+
+
 def _drawn(args):
     from ogee.cells import drawn
     print(" ".join(cell.name for cell in drawn()))
@@ -119,6 +129,13 @@ def main(argv=None):
                                                     "into build/doc/datasheets")
     command.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every drawn cell)")
     command.set_defaults(run=_datasheet)
+
+    command = commands.add_parser("sizing", help="sizing study of og_tspc_dff_2: sweep, candidates, report")
+    command.add_argument("step", choices=("sweep", "candidates", "report"))
+    command.add_argument("--jobs", type=int, default=6, help="points or candidates run at a time (default 6)")
+    command.add_argument("--keep", action="store_true",
+                         help="report: first copy build/tspc_sizing's results into doc/")
+    command.set_defaults(run=_sizing)
 
     command = commands.add_parser("drawn", help="list the cells whose schematic and generator exist")
     command.set_defaults(run=_drawn)

@@ -395,3 +395,41 @@ def test_no_falling_edge_droop_at_max_transition(tmp_path, netlists, plain_deck)
     # Both stay within 1% of the supply, where a ratio means nothing.
     assert hand < 0.01 * FAST.vdd and simulated < 0.01 * FAST.vdd, (
         f"hand droop {hand * 1e3:.1f} mV, the bench's falling-edge figure {simulated * 1e3:.1f} mV ({parts})")
+
+
+# At the rising edge a high QN loses charge while both stack transistors conduct: from CLK
+# passing Vtn until Y, discharged by stage two, falls below Vtn. The hand figure leaves out the
+# pull-up, which turns on once Y is below VDD - |Vtp| and gives back part of the charge, so it
+# reads high (158 against 121 mV on the landed sizes).
+TYP = sim.Point.own("typ", "tt", 1.2, 25)
+
+
+def hand_rising_droop(point, path, inverter, wave, slew, folder, plain_deck):
+    """Droop in V of a high QN at rising edge 1, which samples 0 again."""
+    clock = glitch.clock(slew)
+    item = next(item for item in glitch.windows(clock) if (item.edge, item.cycle) == ("rise", 1))
+    vtn, _ = thresholds(point, path, folder / "thresholds", plain_deck)
+    opened = [when for when, sense in wave.crossings("v(clk)", vtn, item.start, item.stop) if sense > 0]
+    assert opened, "CLK never rose past Vtn"
+    closed = [when for when, sense in wave.crossings("v(xdut.y)", vtn, opened[0], item.stop) if sense < 0]
+    assert closed, "Y never fell below Vtn"
+    start, stop = opened[0], closed[0]
+    times = [start + (stop - start) * (index + 0.5) / SAMPLES for index in range(SAMPLES)]
+    samples = [(wave.at("v(clk)", when), wave.at("v(xdut.y)", when), wave.at("v(xdut.qn)", when)) for when in times]
+    current = sum(stack_current(point, path, samples, folder / "stack", plain_deck)) / SAMPLES
+    capacitance = node_capacitance(point, path, inverter, folder / "capacitance", plain_deck)
+    droop = current * (stop - start) / capacitance
+    return droop, {"vtn": vtn, "window_ps": (stop - start) * 1e12, "current_ua": current * 1e6,
+                   "capacitance_ff": capacitance * 1e15, "droop_mv": droop * 1e3}
+
+
+def test_rising_edge_droop_against_the_hand_figure(tmp_path, netlists, plain_deck):
+    # typ at CLK's max_transition is where the glitch bench finds the rising-edge droop largest
+    slew = committed_max_transition() * 1e-9
+    path, inverter = netlists
+    result = glitch.trial(TYP, path, inverter, tmp_path / "bench", slew)
+    assert str(result.excursions["rise_qn"].window) == "rise 1 (Q = 0)"
+    simulated = result.excursions["rise_qn"].percent / 100 * TYP.vdd
+    hand, parts = hand_rising_droop(TYP, path, inverter, result.wave, slew, tmp_path / "hand", plain_deck)
+    assert abs(hand - simulated) <= HAND_TOLERANCE * simulated, (
+        f"hand droop {hand * 1e3:.1f} mV against the bench's {simulated * 1e3:.1f} mV ({parts})")

@@ -1,7 +1,9 @@
 """Sizing study of og_tspc_dff_2: a schematic sweep of the stage widths, then the best points drawn and extracted."""
 
 import csv
+import hashlib
 import itertools
+import json
 import math
 import os
 import shutil
@@ -13,7 +15,7 @@ from pathlib import Path
 from layout import tspc
 from layout.kernel import LayoutError
 from ogee import cdl
-from ogee.bench import flop, glitch, hold_floor, sim, toggle
+from ogee.bench import flop, glitch, hold_floor, search, sim, toggle
 from ogee.cells import ROOT
 from ogee.errors import OgeeError
 
@@ -167,8 +169,9 @@ class Rule:
     most: bool = True
 
     def __post_init__(self):
-        if not (isinstance(self.value, (int, float)) and math.isfinite(self.value)):
-            raise SizingError(f"figure {self.value!r} is not a finite number")
+        # infinity stands for a bench that failed outright
+        if not (isinstance(self.value, (int, float)) and not math.isnan(self.value)):
+            raise SizingError(f"figure {self.value!r} is not a number")
 
     @property
     def held(self):
@@ -189,8 +192,6 @@ def measure(sizes, schematic, folder, max_transition, inverter, report=None):
 
     A point whose folder holds the result of the same netlist is read back instead of run again,
     so a sweep that was stopped goes on where it was."""
-    import hashlib
-    import json
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -481,7 +482,10 @@ class Candidate:
             found[("clock_slew", point)] = Rule(self._figure(f"clock_slew_{point}_over_max_transition"), SLEW_MARGIN,
                                                 most=False)
         for point in HOLD_POINTS:
-            found[("float_start", point)] = Rule(self._figure(f"hold_{point}_float_start_pct"), limit)
+            if f"hold_{point}_failed" in self.figures:
+                found[("float_start", point)] = Rule(math.inf, limit)
+            else:
+                found[("float_start", point)] = Rule(self._figure(f"hold_{point}_float_start_pct"), limit)
         return found
 
 
@@ -529,6 +533,17 @@ def bench_candidate(sizes, extracted, folder, report=None):
     path.write_text(text.replace(f".subckt {name} ", f".subckt {CELL} ").replace(f".ends {name}", f".ends {CELL}"))
     inverter = folder / f"{flop.INVERTER}.spice"
     shutil.copyfile(sim.netlist(flop.INVERTER), inverter)
+
+    # a candidate already benched on the same netlists is read back
+    digest = hashlib.sha256((path.read_text() + inverter.read_text()).encode()).hexdigest()
+    done = folder / "figures.json"
+    if done.is_file():
+        try:
+            kept = json.loads(done.read_text())
+            if kept["digest"] == digest:
+                return kept["figures"]
+        except (json.JSONDecodeError, KeyError, TypeError):
+            pass
     figures = {}
 
     tolerances = {}
@@ -550,10 +565,18 @@ def bench_candidate(sizes, extracted, folder, report=None):
             figures[f"glitch_{point}_{key}"] = found[key]
     places = hold_floor.places()
     for point in HOLD_POINTS:
-        found, _ = hold_floor.measure(places[point].point(), CELL, hold_floor.Paths(path, inverter),
-                                      folder / "hold" / point, slew=max_transition * 1e-9)
+        try:
+            found, _ = hold_floor.measure(places[point].point(), CELL, hold_floor.Paths(path, inverter),
+                                          folder / "hold" / point, slew=max_transition * 1e-9)
+        except search.SearchError as error:
+            # the candidate loses its state even at the search's first clock: the hold floor bench fails
+            if "fails at the starting point" not in str(error):
+                raise
+            figures[f"hold_{point}_failed"] = str(error)
+            continue
         figures[f"hold_{point}_floor_khz"] = found["floor_khz"]
         figures[f"hold_{point}_float_start_pct"] = found["float_start_pct"]
+    done.write_text(json.dumps({"digest": digest, "figures": figures}))
     if report:
         report(f"{name}: {figures['toggle_typ_ghz']:.3f} GHz typ, {figures['toggle_slow_ghz']:.3f} GHz slow, "
                f"max_transition {max_transition:g} ns")
@@ -588,7 +611,6 @@ def candidates(results, count=3):
 
 def measure_candidates(sweep_path=SWEEP, schematic=None, out=CANDIDATES, jobs=JOBS, report=None):
     """Draws, checks, extracts and benches the sweep's candidates, side by side; writes `out`."""
-    import json
 
     from ogee.char.clock_slew import committed_max_transition
 
@@ -620,7 +642,6 @@ def measure_candidates(sweep_path=SWEEP, schematic=None, out=CANDIDATES, jobs=JO
 
 def read_candidates(path):
     """The candidates' figures as written by measure_candidates; anything missing or garbled is an error."""
-    import json
 
     path = Path(path)
     try:

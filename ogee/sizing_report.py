@@ -4,6 +4,7 @@ import json
 import re
 import shutil
 import subprocess
+import textwrap
 from collections import Counter
 from datetime import datetime, timezone
 from pathlib import Path
@@ -33,14 +34,14 @@ POINT_NAMES = {
 
 
 def keep(sweep=sizing.SWEEP, candidates=sizing.CANDIDATES):
-    """Copies the build's results into doc/ and records when and at which commit each was made."""
+    """Copies the build's results into doc/, with the day each was written and the commit it is kept at."""
     runs = {}
     for source, kept, what in ((sweep, sizing.KEPT_SWEEP, "sweep"), (candidates, sizing.KEPT_CANDIDATES, "candidates")):
         source = Path(source)
         if not source.is_file():
             raise sizing.SizingError(f"{source}: missing (run ogee sizing {what})")
         when = datetime.fromtimestamp(source.stat().st_mtime, timezone.utc)
-        runs[what] = {"date": f"{when.day} {when:%B %Y}", "commit": _commit()}
+        runs[what] = {"date": f"{when.day} {when:%B %Y}", "kept_at": _commit()}
         shutil.copyfile(source, kept)
     sizing.read(sizing.KEPT_SWEEP)
     sizing.read_candidates(sizing.KEPT_CANDIDATES)
@@ -58,7 +59,7 @@ def _commit():
 def _runs(path=RUNS):
     try:
         data = json.loads(Path(path).read_text())
-        return {what: f"{data[what]['date']} at {data[what]['commit']}" for what in ("sweep", "candidates")}
+        return {what: f"{data[what]['date']}, kept at {data[what]['kept_at']}" for what in ("sweep", "candidates")}
     except FileNotFoundError:
         raise sizing.SizingError(f"{path}: missing (ogee sizing report writes it)") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
@@ -74,6 +75,14 @@ def _table(header, rows, widths=None):
         for index, cell in enumerate(row):
             lines.append(f"   {'*' if index == 0 else ' '} - {cell}")
     return lines + [""]
+
+
+def _simple(header, rows):
+    """A simple reST table, one line a row."""
+    widths = [max(len(str(row[index])) for row in [header, *rows]) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, line(header), rule, *[line(row) for row in rows], rule, ""]
 
 
 def _um(value):
@@ -141,8 +150,9 @@ def write(out=REPORT, sweep_path=sizing.KEPT_SWEEP, candidates_path=sizing.KEPT_
         "-----------",
         "",
         "Drawable points, fastest at slow first. P1, N1, pre, N2, P3 and N3 are the widths of the devices",
-        "above. The droops are the worst over the droop points and both edges, in % of the supply; the float",
-        "start is the worst over the hold points and both patterns.",
+        "above, in um. The droops of QN at rising and falling edges and the glitch of Q are the worst over",
+        "the droop points and both clock edges, in % of the supply, and the float start is the worst over",
+        "the hold points and both patterns. The last column counts the node rules that the point misses.",
         "",
     ]
     order = sorted(drawable, key=lambda result: (-result.toggle_ghz["slow"], -result.toggle_ghz["typ"]))
@@ -153,8 +163,8 @@ def write(out=REPORT, sweep_path=sizing.KEPT_SWEEP, candidates_path=sizing.KEPT_
                      f"{result.worst('rise_qn'):.2f}", f"{result.worst('fall_qn'):.2f}",
                      f"{max(result.worst('rise_q'), result.worst('fall_q')):.2f}", f"{result.worst_float():.2f}",
                      str(sum(not rule.held for rule in rules.values()))])
-    lines += _table([*SIZE_HEADER, "typ (GHz)", "slow (GHz)", "rising QN droop", "falling QN droop", "Q glitch",
-                     "float start", "rules missed"], rows)
+    lines += _simple([*SIZE_HEADER, "typ GHz", "slow GHz", "rise QN %", "fall QN %", "Q %", "float %", "missed"],
+                     rows)
     reach = ("every node rule" if not unheld_sweep else
              f"every node rule that some point holds ({len(unheld_sweep)} of the "
              f"{len(drawable[0].rules())} rules are held by no point: {_rule_list(unheld_sweep)})")
@@ -171,39 +181,56 @@ def write(out=REPORT, sweep_path=sizing.KEPT_SWEEP, candidates_path=sizing.KEPT_
         f"{kit['typ']:.3f} GHz at typ and {kit['slow']:.3f} GHz at slow in the same run.",
         "",
     ]
-    header = [*SIZE_HEADER, "drawn as"]
-    lines += _table(header, [[*_sizes(entry.sizes), entry.why] for entry in measured])
+    header = ["#", *SIZE_HEADER, "drawn as"]
+    lines += _simple(header, [[str(index + 1), *_sizes(entry.sizes), entry.why] for index, entry in enumerate(measured)])
+    by_sizes = {result.sizes: result for result in drawable}
     figure_rows = [
-        ("CLK max_transition (ns)", "max_transition_ns", "{:.2f}"),
-        ("toggle, typ (GHz)", "toggle_typ_ghz", "{:.3f}"),
-        ("toggle, slow (GHz)", "toggle_slow_ghz", "{:.3f}"),
-        *[(f"glitch worst, {point} (%)", f"glitch_{point}_worst_pct", "{:.2f}") for point in sizing.GLITCH_POINTS],
-        *[(f"clock slew over max_transition, {point}", f"clock_slew_{point}_over_max_transition", "{:.2f}")
+        ("CLK max_transition, ns", "max_transition_ns", "{:.2f}"),
+        ("toggle, typ, GHz", "toggle_typ_ghz", "{:.3f}"),
+        ("toggle, slow, GHz", "toggle_slow_ghz", "{:.3f}"),
+        *[(f"glitch, {point}, %", f"glitch_{point}_worst_pct", "{:.2f}") for point in sizing.GLITCH_POINTS],
+        *[(f"clock slew / max_transition, {point}", f"clock_slew_{point}_over_max_transition", "{:.2f}")
           for point in sizing.SLEW_POINTS],
-        *[(f"float start, {point} (%)", f"hold_{point}_float_start_pct", "{:.2f}") for point in sizing.HOLD_POINTS],
-        *[(f"hold floor, {point} (kHz)", f"hold_{point}_floor_khz", "{:.4g}") for point in sizing.HOLD_POINTS],
+        *[(f"float start, {point}, %", f"hold_{point}_float_start_pct", "{:.2f}") for point in sizing.HOLD_POINTS],
+        *[(f"hold floor, {point}, kHz", f"hold_{point}_floor_khz", "{:.0f}") for point in sizing.HOLD_POINTS],
     ]
-    rows = [["toggle over sg13g2_dfrbpq_2, typ", *[f"{entry.figures['toggle_typ_ghz'] / kit['typ']:.3f}"
-                                                   for entry in measured]],
-            ["toggle over sg13g2_dfrbpq_2, slow", *[f"{entry.figures['toggle_slow_ghz'] / kit['slow']:.3f}"
-                                                    for entry in measured]]]
+    rows = [[f"toggle over kit, {point}", *[f"{entry.figures[f'toggle_{point}_ghz'] / kit[point]:.3f}"
+                                           for entry in measured]] for point in sizing.TOGGLE_POINTS]
     for title, key, form in figure_rows:
-        rows.append([title, *[form.format(entry.figures[key]) for entry in measured]])
+        rows.append([title, *[_figure(entry, key, form) for entry in measured]])
+    rows.append(["schematic toggle, slow, GHz", *[f"{by_sizes[entry.sizes].toggle_ghz['slow']:.3f}"
+                                                 for entry in measured]])
+    rows.append(["schematic glitch, fast_own, %", *[f"{_sweep_worst(by_sizes[entry.sizes], 'fast_own'):.2f}"
+                                                   for entry in measured]])
     rows.append(["rules missed", *[str(sum(not rule.held for rule in entry.rules().values())) for entry in measured]])
     lines += [
-        "Their extracted figures, in the order above. Each candidate's CLK max_transition is half its",
-        "smallest clock slew tolerance, rounded down to 10 ps, as `ogee char` would set it, and its glitch",
-        "and hold floor runs use that edge. The limits are 10% of the supply for the glitch and the float",
-        "start, and twice CLK's max_transition for the clock slew. The hold floors are recorded.",
+        "Their extracted figures follow, numbered as above. Each candidate's CLK max_transition is half",
+        "its smallest clock slew tolerance, rounded down to 10 ps, as `ogee char` would set it, and its",
+        "glitch and hold floor runs use that edge. The limits are 10% of the supply for the glitch (the",
+        "worst of Q and QN over both edges at a 25 ps edge and at max_transition) and for the float start,",
+        "and twice max_transition for the clock slew. The hold floors are recorded without a limit. The",
+        "last rows repeat the sweep's figures of the same widths, to show how far the wiring moves them.",
         "",
-        *_table(["figure", *[f"{index + 1}" for index in range(len(measured))]], rows),
+        *_simple(["figure", *[str(index + 1) for index in range(len(measured))]], rows),
         "Choice",
         "------",
         "",
     ]
     lines += _choice(picked, unheld, landed, measured)
-    Path(out).write_text("\n".join(lines).rstrip() + "\n")
+    Path(out).write_text("\n".join(_wrap(line) for line in lines).rstrip() + "\n")
     return out
+
+
+def _wrap(line, width=100):
+    """Long prose lines folded at `width`; tables and bullets' continuation are kept in shape."""
+    if len(line) <= width or line.startswith((" ", "=", "..")):
+        return line
+    indent = "  " if line.startswith("* ") else ""
+    return textwrap.fill(line, width, subsequent_indent=indent, break_on_hyphens=False)
+
+
+def _sweep_worst(result, point):
+    return max(result.droop[key] for key in sizing._droop_keys() if key[0] == point)
 
 
 def _reason(text):
@@ -212,28 +239,67 @@ def _reason(text):
     return f"a PMOS strip comes down onto {match.group(1)}" if match else text
 
 
+def _figure(entry, key, form):
+    if key in entry.figures:
+        return form.format(entry.figures[key])
+    point = key.removeprefix("hold_").removesuffix("_floor_khz").removesuffix("_float_start_pct")
+    if key.startswith("hold_") and f"hold_{point}_failed" in entry.figures:
+        return "fails at 200 MHz"
+    raise sizing.SizingError(f"{entry.name}: no figure {key}")
+
+
+RULE_NAMES = {"glitch": "the glitch rule", "droop": "the glitch rule", "clock_slew": "the clock slew rule",
+              "float_start": "the float start", "float start": "the float start"}
+
+
 def _rule_list(keys):
-    return "; ".join(" ".join(str(part) for part in key) for key in keys)
+    """Rules by name, each with the points it is missed at, as in 'the float start at typ and slow'."""
+    points = {}
+    for key in keys:
+        # the sweep's keys carry a point and an edge or pattern, the candidates' a point only
+        place = key[1] if len(key) == 2 else f"{key[1]} ({' '.join(key[2:])})"
+        points.setdefault(key[0], []).append(place)
+    parts = []
+    for rule, where in points.items():
+        where = sorted(where)
+        places = where[0] if len(where) == 1 else ", ".join(where[:-1]) + " and " + where[-1]
+        parts.append(f"{RULE_NAMES.get(rule, rule)} at {places}")
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + ", and " + parts[-1]
 
 
 def _choice(picked, unheld, landed, measured):
+    held = [key for key in picked.rules() if key not in unheld]
     lines = []
     if unheld:
-        lines += [f"No candidate holds {_rule_list(unheld)}, so that rule stands in signoff/pending with its",
-                  "figure, and the choice is the fastest candidate at slow that holds every other rule.", ""]
+        lines += [f"No candidate holds {_rule_list(unheld)}. Those rules stand in signoff/pending with their "
+                  f"figures, and the choice is the fastest candidate at slow that holds every other rule: "
+                  f"{_rule_list(held)}.", ""]
     else:
         lines += ["The choice is the fastest candidate at slow that holds every node rule at every point.", ""]
-    lines += [f"The choice is {', '.join(_sizes(picked.sizes))} um (P1, N1, pre, N2, P3, N3): "
-              f"{picked.figures['toggle_typ_ghz']:.3f} GHz at typ and {picked.figures['toggle_slow_ghz']:.3f} GHz at "
-              "slow."]
-    if landed is not None and landed is not picked:
-        floor_change = ", ".join(
-            f"{point} {landed.figures[f'hold_{point}_floor_khz']:.4g} to {picked.figures[f'hold_{point}_floor_khz']:.4g}"
-            for point in sizing.HOLD_POINTS)
-        lines += [f"Against the landed sizes it divides {picked.figures['toggle_slow_ghz'] / landed.figures['toggle_slow_ghz']:.3f} "
-                  f"times as fast at slow and {picked.figures['toggle_typ_ghz'] / landed.figures['toggle_typ_ghz']:.3f} "
-                  "times at typ, at the same 13 sites. Its hold floors move from the landed cell's as follows "
-                  f"(kHz): {floor_change}."]
-    elif landed is picked:
-        lines += ["These are the landed sizes: no faster candidate holds the same rules."]
+    figures = picked.figures
+    choice = (f"The choice is {', '.join(_sizes(picked.sizes))} um (P1, N1, pre, N2, P3, N3), which divides up to "
+              f"{figures['toggle_typ_ghz']:.3f} GHz at typ and {figures['toggle_slow_ghz']:.3f} GHz at slow with CLK's "
+              f"max_transition at {figures['max_transition_ns']:.2f} ns.")
+    if landed is picked or landed is None:
+        lines += [choice + (" These are the landed sizes, because no faster candidate holds the same rules."
+                            if landed is picked else "")]
+    else:
+        old = landed.figures
+        floats = ", ".join(f"{point} {_figure(landed, f'hold_{point}_float_start_pct', '{:.1f}')} to "
+                           f"{_figure(picked, f'hold_{point}_float_start_pct', '{:.1f}')}"
+                           for point in sizing.HOLD_POINTS)
+        floors = ", ".join(f"{point} {_figure(landed, f'hold_{point}_floor_khz', '{:.0f}')} to "
+                           f"{_figure(picked, f'hold_{point}_floor_khz', '{:.0f}')}"
+                           for point in sizing.HOLD_POINTS)
+        gained = [key for key, rule in picked.rules().items() if rule.held and not landed.rules()[key].held]
+        lines += [
+            choice + " "
+            f"Against the landed sizes it divides {figures['toggle_slow_ghz'] / old['toggle_slow_ghz']:.3f} times as "
+            f"fast at slow and {figures['toggle_typ_ghz'] / old['toggle_typ_ghz']:.3f} times at typ, at the same 13 "
+            "sites." + (f" It holds {_rule_list(gained)}, which the landed sizes miss." if gained else ""),
+            "",
+            f"The costs are stated here rather than traded silently. CLK's max_transition moves from "
+            f"{old['max_transition_ns']:.2f} to {figures['max_transition_ns']:.2f} ns. The float start moves, in % "
+            f"of the supply, {floats}. The hold floor moves, in kHz, {floors}.",
+        ]
     return lines + [""]

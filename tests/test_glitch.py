@@ -361,12 +361,18 @@ def hand_droop(point, path, inverter, wave, slew, folder, plain_deck):
     start, stop = released[0], cut[0]
     if stop <= start:
         return 0.0, {"window_ps": 0.0}
+    droop, parts = window_droop(point, path, inverter, wave, start, stop, folder, plain_deck)
+    return droop, {"vtn": vtn, "vtp": vtp, **parts}
+
+
+def window_droop(point, path, inverter, wave, start, stop, folder, plain_deck):
+    """Mean stack current over the window at the bench's voltages, times the window, over qn's capacitance."""
     times = [start + (stop - start) * (index + 0.5) / SAMPLES for index in range(SAMPLES)]
     samples = [(wave.at("v(clk)", when), wave.at("v(xdut.y)", when), wave.at("v(xdut.qn)", when)) for when in times]
     current = sum(stack_current(point, path, samples, folder / "stack", plain_deck)) / SAMPLES
     capacitance = node_capacitance(point, path, inverter, folder / "capacitance", plain_deck)
     droop = current * (stop - start) / capacitance
-    return droop, {"vtn": vtn, "vtp": vtp, "window_ps": (stop - start) * 1e12, "current_ua": current * 1e6,
+    return droop, {"window_ps": (stop - start) * 1e12, "current_ua": current * 1e6,
                    "capacitance_ff": capacitance * 1e15, "droop_mv": droop * 1e3}
 
 
@@ -413,14 +419,8 @@ def hand_rising_droop(point, path, inverter, wave, slew, folder, plain_deck):
     assert opened, "CLK never rose past Vtn"
     closed = [when for when, sense in wave.crossings("v(xdut.y)", vtn, opened[0], item.stop) if sense < 0]
     assert closed, "Y never fell below Vtn"
-    start, stop = opened[0], closed[0]
-    times = [start + (stop - start) * (index + 0.5) / SAMPLES for index in range(SAMPLES)]
-    samples = [(wave.at("v(clk)", when), wave.at("v(xdut.y)", when), wave.at("v(xdut.qn)", when)) for when in times]
-    current = sum(stack_current(point, path, samples, folder / "stack", plain_deck)) / SAMPLES
-    capacitance = node_capacitance(point, path, inverter, folder / "capacitance", plain_deck)
-    droop = current * (stop - start) / capacitance
-    return droop, {"vtn": vtn, "window_ps": (stop - start) * 1e12, "current_ua": current * 1e6,
-                   "capacitance_ff": capacitance * 1e15, "droop_mv": droop * 1e3}
+    droop, parts = window_droop(point, path, inverter, wave, opened[0], closed[0], folder, plain_deck)
+    return droop, {"vtn": vtn, **parts}
 
 
 def test_rising_edge_droop_against_the_hand_figure(tmp_path, netlists, plain_deck):

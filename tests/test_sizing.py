@@ -270,3 +270,22 @@ def test_max_transition_is_half_the_smallest_tolerance_rounded_down():
 def test_a_garbled_tolerance_fails():
     with pytest.raises(sizing.SizingError, match="typ"):
         sizing.own_max_transition({"typ": float("nan"), "slow": 1.3, "fast_own": 1.5})
+
+
+def test_a_candidate_whose_hold_bench_failed_outright_is_passed_over():
+    failed = candidate(OTHER, slow=3.0)
+    del failed.figures["hold_fast_hot_float_start_pct"]
+    failed.figures["hold_fast_hot_failed"] = "fails at the starting point 2e+08"
+    chosen, unheld = sizing.pick([failed, candidate(LANDED, slow=2.0)])
+    assert chosen.sizes == LANDED and unheld == []
+
+
+def test_every_drawable_point_is_as_wide_as_the_landed_cell():
+    widths = set()
+    for sizes in sizing.points():
+        try:
+            canvas = tspc.tspc_flop("nokit_flop", sizes)
+        except LayoutError:
+            continue
+        widths.add(round(canvas.cell.dbbox_per_layer(canvas.layer("prBoundary.boundary")).width(), 3))
+    assert widths == {6.24}

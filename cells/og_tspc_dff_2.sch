@@ -78,7 +78,7 @@ N 620 100 920 100 {lab=VSS}
 N 920 100 1060 100 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MP1
 l=0.13u
-w=0.84u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -87,7 +87,7 @@ spiceprefix=X
 C {lab_pin.sym} 100 -250 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP2
 l=0.13u
-w=0.84u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -96,7 +96,7 @@ spiceprefix=X
 C {lab_pin.sym} 100 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MN1
 l=0.13u
-w=0.66u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -110,7 +110,7 @@ C {ipin.sym} -160 20 0 0 {name=p2 lab=CLK}
 C {lab_wire.sym} 100 -100 0 0 {name=l6 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MP3
 l=0.13u
-w=0.42u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -119,7 +119,7 @@ spiceprefix=X
 C {lab_pin.sym} 400 -250 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MN2
 l=0.13u
-w=0.66u
+w=0.76u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,7 +128,7 @@ spiceprefix=X
 C {lab_pin.sym} 400 -50 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MN3
 l=0.13u
-w=0.66u
+w=0.76u
 ng=1
 m=1
 model=sg13_lv_nmos

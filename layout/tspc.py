@@ -25,8 +25,8 @@ class Sizes:
                 "MP4": self.stage3_pmos, "MN4": self.stage3_nmos, "MN5": self.stage3_nmos}
 
 
-# Widths of og_tspc_dff_2, as in its schematic
-SIZES = Sizes(stage1_pmos=0.84, stage1_nmos=0.66, precharge_pmos=0.42, stage2_nmos=0.66, stage3_pmos=0.84,
+# Widths of og_tspc_dff_2, as in its schematic, chosen by the sizing study (doc/tspc_sizing.rst)
+SIZES = Sizes(stage1_pmos=0.64, stage1_nmos=0.50, precharge_pmos=0.60, stage2_nmos=0.76, stage3_pmos=0.84,
               stage3_nmos=0.30)
 
 # The output inverter is the _2 drive, two fingers each

@@ -13,20 +13,20 @@ MACRO og_tspc_dff_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.195 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1482 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.98 0.625 2.38 ;
+        RECT 0.335 2.08 0.625 2.48 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2886 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.299 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 1.98 2.545 2.38 ;
+        RECT 2.255 2.08 2.545 2.48 ;
     END
   END CLK
   PIN Q
@@ -45,8 +45,8 @@ MACRO og_tspc_dff_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.24 4 ;
-        RECT 0.23 2.58 0.39 3.56 ;
-        RECT 2.07 2.96 2.23 3.56 ;
+        RECT 0.23 2.68 0.39 3.56 ;
+        RECT 2.07 2.87 2.23 3.56 ;
         RECT 3.42 2.58 3.58 3.56 ;
         RECT 4.69 2.27 4.85 3.56 ;
         RECT 5.71 2.27 5.87 3.56 ;
@@ -59,8 +59,8 @@ MACRO og_tspc_dff_2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 6.24 0.22 ;
-        RECT 0.74 0.22 0.9 1.11 ;
-        RECT 1.56 0.22 1.72 1.11 ;
+        RECT 0.74 0.22 0.9 0.86 ;
+        RECT 1.56 0.22 1.72 1.16 ;
         RECT 3.11 0.22 3.27 0.76 ;
         RECT 4.69 0.22 4.85 1.15 ;
         RECT 5.71 0.22 5.87 1.15 ;
@@ -68,14 +68,14 @@ MACRO og_tspc_dff_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.23 0.51 0.39 1.46 ;
-      RECT 0.39 1.3 2.42 1.46 ;
-      RECT 1.05 1.46 1.21 3.18 ;
-      RECT 1.56 1.64 1.72 3.22 ;
-      RECT 1.72 1.64 3.885 1.8 ;
-      RECT 2.6 0.51 2.76 1.64 ;
+      RECT 0.23 0.6 0.39 1.56 ;
+      RECT 0.39 1.4 2.42 1.56 ;
+      RECT 1.05 1.56 1.21 3.28 ;
+      RECT 1.56 1.74 1.72 3.13 ;
+      RECT 1.72 1.74 3.885 1.9 ;
+      RECT 2.6 0.56 2.76 1.74 ;
       RECT 4.065 0.5 4.225 3.18 ;
-      RECT 4.225 1.64 4.855 1.8 ;
+      RECT 4.225 1.74 4.855 1.9 ;
   END
 END og_tspc_dff_2
 

@@ -105,12 +105,12 @@ def test_interpolation_is_exact_at_grid_points():
     library = typical_ours()
     cell = reader.cell(library, "og_tspc_dff_2")
     clock = reader.table(library, datasheet.timing_of(library, cell, "Q", "CLK", "rising_edge"), "cell_rise")
-    assert clock.index_1 == (0.0186, 0.0424, 0.0966, 0.2284, 0.54)
+    assert clock.index_1 == (0.0186, 0.0424, 0.0966, 0.2062, 0.44)
     for i, slew in enumerate(clock.index_1):
         for j, load in enumerate(clock.index_2):
             assert datasheet.read_at(clock, slew, load) == (clock.values[i][j], False)
 
-    # CLK's slew axis is cut at 0.54 ns, so 329.4 ps lies between 228.4 and 540 ps
+    # CLK's slew axis is cut at 0.44 ns, so 329.4 ps lies between 206.2 and 440 ps
     value, interpolated = datasheet.read_at(clock, 0.3294, 0.1296)
     assert interpolated
     assert clock.values[3][2] < value < clock.values[4][2]

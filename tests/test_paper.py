@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ogee import liberty
-from ogee.bench import flop, paper, sim
+from ogee.bench import flop, hold_floor, paper, sim
 from ogee.bench.wave import Wave, WaveError
 from ogee.char import engine, run
 from ogee.char.corners import Corner
@@ -208,10 +208,12 @@ def test_tspc_at_10khz_and_125c_finishes_and_loses_a_held_one(tmp_path, netlists
 
 
 def aborting_divider(folder, options):
-    """The divide-by-2 that stops with "timestep too small" on xdut.x: og_tspc_dff_2 at mos_ss,
-    1.08 V and 125 C, a 10 kHz clock with a 0.54 ns edge, 10 periods at a step of a thousandth."""
+    """The divide-by-2 that stops with "timestep too small" on q: og_tspc_dff_2 at mos_ss, 1.08 V
+    and 125 C, a 10 kHz clock with CLK's max_transition, 10 periods at a step of a thousandth.
+
+    Before the sizing study the same run stopped on xdut.x, with 0.54 ns edges."""
     period = 1e-4
-    edge = flop.Clock(period, 0.54e-9, period / 2)
+    edge = flop.Clock(period, hold_floor.max_transition(), period / 2)
     body = flop.divider(SLOW, paper.TSPC, sim.netlist(paper.TSPC), edge, sim.netlist(flop.INVERTER))
     return sim.run(folder, "divide-by-2 of og_tspc_dff_2 at 10 kHz, slow corner", body, ("v(clk)", "v(q)"),
                    f"{sim.number(period / 1000)} {sim.number(10 * period)}", options)
@@ -225,7 +227,7 @@ def test_the_free_running_divider_at_125c_aborts_and_names_its_log(tmp_path, net
     with pytest.raises(sim.SolverAbort, match="(?i)timestep too small") as aborted:
         aborting_divider(folder, options)
     message = str(aborted.value)
-    assert 'xdut.x' in message
+    assert 'trouble with node "q"' in message
     assert f"deck {folder / 'deck.sp'}" in message and f"log {folder / 'deck.log'}" in message
 
 

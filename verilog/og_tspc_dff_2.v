@@ -51,11 +51,11 @@ module og_tspc_dff_2 (D, CLK, Q);
 	// Timing
 	// Every delay and limit is the Liberty table entry at the middle of each axis (index 2 of 5, index 1 of 3).
 	specify
-		(posedge CLK => (Q : D)) = (0.3585, 0.2771);
-		$setuphold (posedge CLK, posedge D, 0.1341, 0.0765, notifier,,, delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.1557, -0.1002, notifier,,, delayed_CLK, delayed_D);
-		$width (posedge CLK, 0.1772, 0, notifier);
-		$width (negedge CLK, 0.1436, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.3557, 0.2776);
+		$setuphold (posedge CLK, posedge D, 0.1341, 0.0712, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.1714, -0.1109, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.1760, 0, notifier);
+		$width (negedge CLK, 0.1216, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

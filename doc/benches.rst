@@ -32,7 +32,7 @@ og_tspc_dff_2 and sg13g2_dfrbpq_2 (RESET_B high) run in the same bench, side by 
 bench prints both limits and their ratio. The specification asks for a ratio of at least 1 at
 both corners (row ``toggle_over_kit``).
 
-.. list-table:: Toggle limits (``signoff run signoff/ogee.toml --only spec`` on 20 December 2026)
+.. list-table:: Toggle limits (``signoff run signoff/ogee.toml`` of 20 December 2026, after the sizing study)
    :header-rows: 1
 
    * - corner
@@ -40,13 +40,13 @@ both corners (row ``toggle_over_kit``).
      - sg13g2_dfrbpq_2
      - ratio
    * - typ
-     - 4.132 GHz
+     - 4.177 GHz
      - 2.844 GHz
-     - 1.453
+     - 1.469
    * - slow
-     - 2.608 GHz
+     - 2.622 GHz
      - 1.728 GHz
-     - 1.509
+     - 1.517
 
 ``ogee toggle CELL --div2 --corner NAME`` prints a flop's limit from the last signoff run, and
 with ``--simulate`` runs the same search in ``build/bench/toggle/CELL/CORNER`` (og_msdff_2 only
@@ -117,14 +117,14 @@ fails at 500 MHz, because then it has no clock-to-Q. Every message names the dec
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/ogee.toml paper --corner typ`` and ``--corner slow``, runs of
-20 December 2026 on the extracted netlists.
+From the ``signoff run signoff/ogee.toml`` of 20 December 2026 after the sizing study, on the
+extracted netlists.
 
 =======================  ==========================  ============================
 figure                   typ (mos_tt, 1.20 V, 25 C)  slow (mos_ss, 1.08 V, 125 C)
 =======================  ==========================  ============================
-``tspc_c2q_rise_ps``     122.60                      197.13
-``tspc_c2q_fall_ps``     99.06                       152.80
+``tspc_c2q_rise_ps``     121.39                      194.81
+``tspc_c2q_fall_ps``     99.41                       153.42
 ``tspc_works_500mhz``    1                           1
 ``tspc_works_50khz``     1                           1
 ``tspc_works_10khz``     1                           0
@@ -135,16 +135,16 @@ figure                   typ (mos_tt, 1.20 V, 25 C)  slow (mos_ss, 1.08 V, 125 C
 ``msdff_works_10khz``    1                           1
 =======================  ==========================  ============================
 
-The TSPC clock-to-Q is 23% to 38% shorter than the static flop's at both corners. At 500 MHz
+The TSPC clock-to-Q is 24% to 38% shorter than the static flop's at both corners. At 500 MHz
 the paper gives 70 ps for its TSPC flop and 120 ps for its master-slave flop, in another process
 and another simulator, so those figures are context and never pass marks. Our typical TSPC
-clock-to-Q agrees with the committed typical Liberty read at 25 ps and 2.9 fF (121.4 ps rising,
-98.7 ps falling).
+clock-to-Q agrees with the committed typical Liberty read at 25 ps and 2.9 fF (120.1 ps rising,
+99.1 ps falling).
 
 The paper's TSPC flop already failed at 50 kHz. Ours holds at 50 kHz at both corners and at
 10 kHz at typ, and fails only at 10 kHz at the slow corner. There it loses a stored 1: while CLK is
-low, QN floats low, leaks up, and Q falls about 17.7 us into the 50 us low phase, before D moves.
-A stored 0 is kept. At 50 kHz the low phase lasts 10 us, and Q stays above 1.066 V.
+low, QN floats low, leaks up, and Q falls before D moves (about 17.7 us into the 50 us low phase,
+which ``tests/test_paper.py`` holds). A stored 0 is kept.
 og_msdff_2 is static and works everywhere, as in the paper.
 
 Each bench invocation took about 9 s of wall time at either corner (12 s under ``signoff sim``)
@@ -157,9 +157,10 @@ The design review feared that the 10 kHz run at the slow corner would stop with 
 small". With D driven from a source, it finishes under the bench's own settings, and
 ``tests/test_paper.py`` keeps exactly that run and checks its outcome (the lost 1 above). The
 run that does abort is the free-running divide-by-2 of og_tspc_dff_2 at mos_ss, 1.08 V and
-125 C, with a 10 kHz clock, a 0.54 ns clock edge and a step of a thousandth of a period over 10
-periods. It stops on node ``xdut.x`` with the default settings, with Gear and with Gear and an
-rshunt of 1e15, and the tests keep all three. An aborted run is a failed run of the bench, never
+125 C, with a 10 kHz clock, CLK's ``max_transition`` as its edge and a step of a thousandth of a
+period over 10 periods. It stops on node ``q`` with the default settings, with Gear and with Gear
+and an rshunt of 1e15, and the tests keep all three. Before the sizing study it stopped on
+``xdut.x``, and ``doc/solver_study.rst`` tried its settings on that earlier cell. An aborted run is a failed run of the bench, never
 a pass. A test feeds that abort through the bench and checks that it exits non-zero, prints no
 figure and names the log.
 
@@ -180,7 +181,7 @@ nothing holds Y low, and the precharge at the falling edge turns on the stage-th
 high QN. Q drives the input of a kit sg13g2_inv_1. Each clock phase holds its rail for 1 ns after
 its ramp, so a node that is going to recover has time to do it. We run the same pattern at two
 clock edges (20% to 80%, straight ramps): a sharp 25 ps edge and CLK's ``max_transition`` from
-``cells/char.toml`` (0.54 ns). The largest transient step is 2 ps, because 10 ps read the typical
+``cells/char.toml`` (0.44 ns). The largest transient step is 2 ps, because 10 ps read the typical
 rising-edge droop 0.16% of the supply short.
 
 Each edge that must keep the state gets a window, and Q and QN are probed over it
@@ -223,7 +224,7 @@ figure                             meaning
 =================================  ===========================================================
 
 The bench prints these as ``name = value`` lines and names the worst window on its error output
-(for example ``rise_qn 10.07% at rise 1 (Q = 0), over 10%``). It exits non-zero only when a run
+(for example ``rise_qn 14.23% at rise 5 (Q = 0), over 10%``). It exits non-zero only when a run
 fails (an ngspice error or abort, a missing netlist, a garbled or short waveform). The 10% limit
 is held by the spec rows on ``worst_pct``.
 
@@ -241,15 +242,15 @@ wall time on this machine.
 Results
 ~~~~~~~
 
-The figures below come from ``signoff sim signoff/ogee.toml glitch --corner typ`` and
-``--corner slow`` and from ``python3 -m ogee.bench.glitch --fast-own``, run on 20 December 2026.
+The figures below come from the glitch and glitch_fast_own benches of the ``signoff run
+signoff/ogee.toml`` of 20 December 2026, after the sizing study.
 
 ==============================  ======  =======  ======  =======  ======  ===========
 point                           rise Q  rise QN  fall Q  fall QN  worst   beyond rail
 ==============================  ======  =======  ======  =======  ======  ===========
-typ                             0.22    10.07    0.16    1.16     10.07   6.92
-slow                            0.22    8.13     0.23    1.15     8.13    6.66
-mos_ff, 1.32 V, -40 C (own)     0.31    15.04    0.14    0.49     15.04   6.83
+typ                             0.19    9.31     0.18    1.03     9.31    7.55
+slow                            0.19    7.37     0.25    0.94     7.37    7.33
+mos_ff, 1.32 V, -40 C (own)     0.32    14.23    0.20    0.51     14.23   7.34
 ==============================  ======  =======  ======  =======  ======  ===========
 
 Q itself never moves by more than 0.4%. The worst figure at every point is the droop of a high QN
@@ -258,23 +259,21 @@ at a rising edge that samples 0 again, and it grows with the clock edge:
 ==============================  ==============  ===========================
 point                           rise QN, 25 ps  rise QN, ``max_transition``
 ==============================  ==============  ===========================
-typ                             7.95            10.07
-slow                            7.63            8.13
-mos_ff, 1.32 V, -40 C (own)     8.64            15.04
+typ                             7.24            9.31
+slow                            6.92            7.37
+mos_ff, 1.32 V, -40 C (own)     7.99            14.23
 ==============================  ==============  ===========================
 
 On a slow rising edge the precharge PMOS keeps Y high until CLK passes VDD - \|Vtp\|, while the
-stage-three NMOS on CLK has conducted since CLK passed Vtn, so QN droops until Y has fallen. A
-sweep of the rising edge with the bench's own trial, run once on 20 December 2026 and not kept,
-gave 9.55%, 10.82% and 13.19% at 100, 200 and 400 ps at the fast point, and 9.53% at 400 ps at
-typ. So with the present sizes the 10% rule on QN is missed at typ and at the fast point at the
-``max_transition`` edge, and at the fast point a narrower ``max_transition`` would not help.
+stage-three NMOS on CLK has conducted since CLK passed Vtn, so QN droops until Y has fallen. So
+the 10% rule on QN is met at typ and slow at the ``max_transition`` edge, and missed at the fast
+point. The sizing study (``doc/tspc_sizing.rst``) found no drawable widths that hold it there: its
+least droop at the fast point was 11.7%, with the stage-three NMOS at 0.30 um, the narrowest
+that the generator can contact.
 
-At the falling edge the droop of a high QN is 0.2 mV or less at ``max_transition`` at every
-point. Y passes VDD - \|Vtp\| only after CLK is already below Vtn at typ and slow, and 48 ps
-before it at the fast point. The falling-edge QN figures in the table come from a low QN instead,
-which rises by 12 to 14 mV at typ and slow when the flop has just stored a 1. The droop grows quickly on slower edges (at the fast point 3.0% at
-0.8 ns and 8.8% at 1.08 ns), which is what the clock slew search finds.
+At the falling edge the QN figures stay under 1.1% of the supply at ``max_transition``. At the
+fast point the worst of them is a low QN that rises by 6.8 mV when the flop has just stored a 1.
+The droop of a high QN grows quickly on slower edges, which is what the clock slew search finds.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -291,23 +290,29 @@ drain while the pull-up is still fading, which adds to the droop, and the coupli
 which takes from it.
 
 The comparison runs at the fast point, where the droop is largest. At ``max_transition`` there
-is almost nothing to compare (7.4 mV by hand, 0.1 mV simulated), so the test only holds both
-under 1% of the supply there. The relative test runs at twice ``max_transition``, 1.08 ns, which
-is where the clock slew search puts the fast point's tolerance, and allows 40%, so a factor of 2
-in either direction or the rising-edge droop in place of the falling one is caught.
+is almost nothing to compare, so the test only holds both under 1% of the supply there. The
+relative test runs at twice ``max_transition``, 0.88 ns, which is where the clock slew search puts
+the fast point's tolerance, and allows 40%, so a factor of 2 in either direction or the
+rising-edge droop in place of the falling one is caught.
 
 ===============================  =======  ==========  =========  ======  ==========  =========
 point and clock edge             Vtn, V   window, ps  mean, uA   C, fF   hand, mV    bench, mV
 ===============================  =======  ==========  =========  ======  ==========  =========
-own fast, 0.8 ns                 0.415    128         1.65       5.75    36.7        39.6
-own fast, 1.08 ns (the test)     0.415    226         2.37       5.75    93.2        116.5
-typ, 3 ns                        0.457    387         1.28       5.68    86.9        115.4
+own fast, 0.44 ns                0.415    50          1.13       5.76    9.9         6.8
+own fast, 0.88 ns (the test)     0.415    204         2.75       5.76    97.3        118.2
+typ, 3 ns                        0.457    529         1.74       5.68    161.9       200.5
 ===============================  =======  ==========  =========  ======  ==========  =========
 
-These come from the test's functions, run on 20 December 2026. \|Vtp\| is 0.416 V at the fast
-point and 0.439 V at typ. The extracted capacitors on qn add up to 0.94 fF, and the rest of the
-5.75 fF is the gates of the output inverter and the drains on qn. The hand figure reads 7% to 25%
-low over these cases, so the test passes with room at 20% low.
+These come from the test's functions, run on 20 December 2026 after the sizing study. At 0.44 ns
+the bench's falling-edge figure is the rise of a low QN, so the two columns measure different
+things there, and both stay under 1% of the supply. \|Vtp\| is 0.416 V at the fast point and
+0.439 V at typ. The hand figure reads 18% to 19% low at the slower edges.
+
+The rising-edge droop gets the same check at typ and ``max_transition``, where the bench finds it
+largest. The stack conducts from CLK passing Vtn until stage two has pulled Y below Vtn. The hand
+figure leaves out the pull-up, which turns on once Y is below VDD - \|Vtp\| and gives back part
+of the charge, so it reads high: 148.0 mV against the bench's 111.8 mV (a window of 191 ps and a
+mean of 4.40 uA on 5.68 fF). The test allows 40%.
 
 Hold floor
 ----------
@@ -316,7 +321,7 @@ Three nodes of the TSPC flop og_tspc_dff_2 are dynamic. Each of them floats for 
 clock cycle and keeps its level only through its own capacitance, while leakage pulls it towards
 the other rail. The longer the clock phase, the further it drifts, so the flop has a lowest clock
 frequency. The hold_floor bench finds that frequency with the clock edge at CLK's
-``max_transition`` (0.54 ns from 20% to 80%, read from ``cells/char.toml``), because a slow edge
+``max_transition`` (0.44 ns from 20% to 80%, read from ``cells/char.toml``), because a slow edge
 leaves the clocked devices half on for longest.
 
 =====  ===================================  =====================================================
@@ -438,45 +443,40 @@ t = C x 0.1 x VDD / I, and the floor is f = 1 / (2 t), because the node floats f
   point with CLK and D held where the node floats.
 
 We check QN floating low, after a sampled 1 with CLK low. It is the node that fails first in the
-pattern at slow and at fast_hot. The hand figure must lie within a factor of 1.4 of the bench's
-pattern floor either way, so an error of 2 in C or I fails the test. The C and I below are from
-the runs of the hand calculation on 20 December 2026, and the bench floors from the
-``ogee hold-floor og_tspc_dff_2 --simulate`` run of the same day.
+pattern at every point. The hand figure must lie within a factor of 1.4 of the bench's pattern
+floor either way, so an error of 2 in C or I fails the test. The C and I below are from the runs
+of the hand calculation on 20 December 2026 after the sizing study, and the bench floors from the
+``signoff run`` of the same day.
 
 ========  =======  ========  ==========  =================  ===============
 point     C (fF)   I (nA)    hand floor  bench, pattern     hand over bench
 ========  =======  ========  ==========  =================  ===============
-slow      5.91     0.339     265 kHz     245 kHz            1.08
+slow      5.91     0.339     265 kHz     248 kHz            1.07
 fast_hot  6.18     13.3      8.17 MHz    7.04 MHz           1.16
 ========  =======  ========  ==========  =================  ===============
 
 Results
 ~~~~~~~
 
-From ``ogee hold-floor og_tspc_dff_2 --simulate`` on 20 December 2026, on the extracted
-og_tspc_dff_2 (fast_hot is our own point):
+From the hold_floor and hold_floor_fast_hot benches of the ``signoff run signoff/ogee.toml`` of
+20 December 2026, after the sizing study, on the extracted og_tspc_dff_2 (fast_hot is our own
+point):
 
 ========  ==========  =========  =========  =========  ===========  ===============================
 point     floor       divider    pattern    edge loss  trials       first to fail, divider, pattern
 ========  ==========  =========  =========  =========  ===========  ===============================
-typ       43.8 kHz    43.3 kHz   43.8 kHz   20.9%      31 and 31    QN low, QN low
-slow      285 kHz     285 kHz    245 kHz    24.0%      25 and 26    X low, QN low
-typ_hot   2.57 MHz    2.57 MHz   1.39 MHz   10.1%      19 and 21    Y high, QN low
-fast_hot  41.1 MHz    41.1 MHz   7.04 MHz   30.3%      11 and 16    Q, QN low
+typ       44.3 kHz    44.3 kHz   43.8 kHz   28.7%      31 and 31    QN low, QN low
+slow      248 kHz     243 kHz    248 kHz    30.9%      26 and 26    Y high, QN low
+typ_hot   1.76 MHz    1.76 MHz   1.37 MHz   15.7%      20 and 21    Y high, QN low
+fast_hot  15.7 MHz    15.7 MHz   7.04 MHz   13.9%      14 and 16    Y high, QN low
 ========  ==========  =========  =========  =========  ===========  ===============================
 
 The edge loss is over 10% at every point, so the cell misses that node rule (it stands in
-``signoff/pending``). A high X loses about a fifth of the supply at the rising edge, while Y
-discharges under it. About half of that comes through the 0.39 fF of extracted wiring between x
-and y: with that capacitor taken out of the netlist, X starts at 88% of the supply at typ. A high
-Y loses 10% to 15% at the rising edge, as QN falls under it, and in the divider some more when D
-falls and kicks X below ground.
-
-At fast_hot the divide-by-2 meets a falling edge with D low, so X rises through the stage-one
-PMOS while the stage-two NMOS on CLK still conducts. Y dips to 0.74 V, PMOS Y conducts, and the
-low QN starts its span at 0.40 V. From there it leaks up far enough within a few tens of ns that Q
-leaves 10% of VDD, which sets the divider's floor at 41 MHz, six times the driven pattern's.
-The four points took 75 s of wall time together, the two patterns of each point side by side.
+``signoff/pending``). At typ and slow the worst is a high X, which starts its float at 0.856 V
+and 0.747 V, as Y discharges under it at the rising edge. The smaller stage-one devices of the
+sizing study give X less capacitance than before, when it lost about a fifth of the supply. At
+fast_hot a high QN starts its float at 1.137 V in the divider. The study's candidates all miss
+this rule, and ``doc/tspc_sizing.rst`` gives each one's figures.
 
 Versus kit
 ----------
@@ -509,7 +509,7 @@ The bench also simulates again the driven delays that the datasheets print from 
 characterisation's ``build/char/compare.json``, and ``*_datasheet`` rows hold the two within 2%.
 Every arc, state and edge goes into ``versus_kit.csv`` in the bench's run folder.
 
-.. list-table:: versus_kit (``signoff run signoff/ogee.toml`` on 20 December 2026, 8 cores)
+.. list-table:: versus_kit (``signoff run signoff/ogee.toml`` of 20 December 2026 after the sizing study, 8 cores)
    :header-rows: 1
 
    * - figure
@@ -517,20 +517,20 @@ Every arc, state and edge goes into ``versus_kit.csv`` in the bench's run folder
      - slow
      - bound
    * - og_tspc_dff_2 CLK to Q, driven ratio
-     - 0.969
-     - 0.987
+     - 0.964
+     - 0.981
      - below 1.0
    * - og_tspc_dff_2 CLK to Q, bare ratio
-     - 0.975
-     - 1.006
+     - 0.966
+     - 0.996
      - recorded
    * - og_tspc_dff_2 largest capacitance ratio (CLK)
-     - 1.396
-     - 1.385
+     - 1.214
+     - 1.209
      - 1.5
    * - og_tspc_dff_2 setup and hold minus the kit's
-     - -85.1 and +20.4 ps
-     - -146.3 and +22.7 ps
+     - -75.8 and +20.4 ps
+     - -133.0 and +22.7 ps
      - recorded
    * - og_msdff_2 CLK to Q, driven ratio
      - 1.112
@@ -626,6 +626,14 @@ each is tight enough to catch a factor of 2 or a swapped edge.
      - charge over the conducting window, at twice max_transition
      - 40%
      - ``tests/test_glitch.py``
+   * - glitch, rising edge, typ
+     - charge over the conducting window, at max_transition
+     - 40%
+     - ``tests/test_glitch.py``
+   * - sizing sweep's drain and source figures, og_tspc_dff_2
+     - Magic's extraction of the same layout, device by device
+     - 1%
+     - ``tests/test_sizing.py``
    * - hold floor, slow and our fast hot point
      - node capacitance over off-state current
      - a factor of 1.4

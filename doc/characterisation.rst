@@ -97,23 +97,23 @@ value, or when the value has fallen more than 10% under half the tolerance. The 
 bench of ``signoff/ogee.toml`` runs the same search at ``signoff``'s corners, and its spec row
 holds the tolerance to at least twice ``max_transition``.
 
-The figures below come from the ``ogee char --corner typ,slow`` run of 20 December 2026 whose
-Liberty files are committed in ``lib/`` (its ``build/char/summary.json``).
+The figures below come from the ``ogee char --corner typ,slow`` run of 20 December 2026, after
+the sizing study, whose Liberty files are committed in ``lib/`` (its ``build/char/summary.json``).
 
-=================================  ==========  ================================
-point                              tolerance   what fails first just above it
-=================================  ==========  ================================
-typ                                2.934 ns    a high QN droops after a 0
-slow                               5.806 ns    a low QN rises at the falling edge
-mos_ff, 1.32 V, -40 C (own run)    1.083 ns    a high QN droops after a 0
-=================================  ==========  ================================
+=================================  ==========
+point                              tolerance
+=================================  ==========
+typ                                2.363 ns
+slow                               4.989 ns
+mos_ff, 1.32 V, -40 C (own run)    0.882 ns
+=================================  ==========
 
-So CLK's ``max_transition`` is 0.54 ns, and the last column of every CLK table stays at half
-the fast point's tolerance. Plain decks at the fast point, written apart from the search and run
-once on 20 December 2026 without being kept in the tree, put the limit in the same bracket (QN
-droops 9.7% at the found edge and 10.3% one grid step above it). ``tests/test_clock_slew.py``
-holds the search's 10% rule to a toy circuit whose droop is known by hand, just inside and just
-past the limit.
+So CLK's ``max_transition`` is 0.44 ns, and the last column of every CLK table stays at half
+the fast point's tolerance. Before the sizing study it was 0.54 ns, with a fast-point tolerance
+of 1.083 ns, where plain decks written apart from the search put the limit in the same bracket
+(QN drooped 9.7% at the found edge and 10.3% one grid step above it). Those decks were not kept
+and were not rerun on the present sizes. ``tests/test_clock_slew.py`` holds the search's 10% rule
+to a toy circuit whose droop is known by hand, just inside and just past the limit.
 
 Engine check
 ------------
@@ -180,11 +180,11 @@ hold at the sharpest slews (18.6 ps on both pins). All figures are in ps.
 corner  cell               CLK to Q   CLK to Q   setup,      setup,      hold,     hold,
                            rise       fall       D rise      D fall      D rise    D fall
 ======  =================  =========  =========  ==========  ==========  ========  ========
-typ     og_tspc_dff_2      241        185        51          69          27        -37
+typ     og_tspc_dff_2      239        185        47          79          27        -41
 typ     og_msdff_2         282        279        10          35          35        22
 typ     sg13g2_dfrbpq_2    248        251        184         152         15        -12
 typ     kit Liberty        277        267        112         112         -61       -34
-slow    og_tspc_dff_2      375        283        76          105         44        -53
+slow    og_tspc_dff_2      371        283        71          119         46        -59
 slow    og_msdff_2         436        426        22          60          59        40
 slow    sg13g2_dfrbpq_2    373        383        305         249         22        -23
 slow    kit Liberty        415        404        191         179         -100      -49

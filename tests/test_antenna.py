@@ -56,10 +56,10 @@ def dff_lef(dff_gds, tmp_path_factory):
 # hand counts
 
 def test_tspc_d_carries_its_two_gates(dff_lef, dff_gds):
-    # D drives the stage-one PMOS (0.84 um) and NMOS (0.66 um), both at 0.13 um
-    assert dff_lef["D"] == ["    ANTENNAMODEL OXIDE1 ;", "      ANTENNAGATEAREA 0.195 LAYER Metal1 ;"]
+    # D drives the stage-one PMOS (0.64 um) and NMOS (0.50 um), both at 0.13 um
+    assert dff_lef["D"] == ["    ANTENNAMODEL OXIDE1 ;", "      ANTENNAGATEAREA 0.1482 LAYER Metal1 ;"]
     layout, top = read(dff_gds, "og_tspc_dff_2")
-    assert antenna.layout_areas(layout, top)["D"] == (0, (840 + 660) * 130)
+    assert antenna.layout_areas(layout, top)["D"] == (0, (640 + 500) * 130)
 
 
 def test_a_pure_output_gets_no_gate_area(dff_lef):
@@ -228,6 +228,6 @@ def test_committed_lef_equals_the_rebuilt_one(built, cell):
 
 def test_committed_tspc_lef_carries_d():
     lines = pin_lines((ROOT / "lef" / "og_tspc_dff_2.lef").read_text(), "og_tspc_dff_2")
-    assert figure(lines["D"], "ANTENNAGATEAREA") == 0.195
+    assert figure(lines["D"], "ANTENNAGATEAREA") == 0.1482
     assert figure(lines["CLK"], "ANTENNAGATEAREA") > 0
     assert figure(lines["Q"], "ANTENNADIFFAREA") > 0

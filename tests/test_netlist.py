@@ -11,12 +11,12 @@ CELL = "og_tspc_dff_2"
 
 # name: drain gate source bulk, model, W in um, fingers
 DEVICES = {
-    "MP1": ("n1 D VDD VDD", "sg13_lv_pmos", 0.84, 1),
-    "MP2": ("X CLK n1 VDD", "sg13_lv_pmos", 0.84, 1),
-    "MN1": ("X D VSS VSS", "sg13_lv_nmos", 0.66, 1),
-    "MP3": ("Y CLK VDD VDD", "sg13_lv_pmos", 0.42, 1),
-    "MN2": ("Y X n2 VSS", "sg13_lv_nmos", 0.66, 1),
-    "MN3": ("n2 CLK VSS VSS", "sg13_lv_nmos", 0.66, 1),
+    "MP1": ("n1 D VDD VDD", "sg13_lv_pmos", 0.64, 1),
+    "MP2": ("X CLK n1 VDD", "sg13_lv_pmos", 0.64, 1),
+    "MN1": ("X D VSS VSS", "sg13_lv_nmos", 0.50, 1),
+    "MP3": ("Y CLK VDD VDD", "sg13_lv_pmos", 0.60, 1),
+    "MN2": ("Y X n2 VSS", "sg13_lv_nmos", 0.76, 1),
+    "MN3": ("n2 CLK VSS VSS", "sg13_lv_nmos", 0.76, 1),
     "MP4": ("QN Y VDD VDD", "sg13_lv_pmos", 0.84, 1),
     "MN4": ("QN Y n3 VSS", "sg13_lv_nmos", 0.30, 1),
     "MN5": ("n3 CLK VSS VSS", "sg13_lv_nmos", 0.30, 1),

@@ -192,7 +192,6 @@ def measure(sizes, schematic, folder, max_transition, inverter, report=None):
 
     A point whose folder holds the result of the same netlist is read back instead of run again,
     so a sweep that was stopped goes on where it was."""
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:

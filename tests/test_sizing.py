@@ -172,8 +172,8 @@ def test_garbled_candidates_fail(tmp_path):
 
 # the drawn points
 
-def test_the_landed_sizes_draw_as_og_tspc_dff_2():
-    assert tspc.SIZES in sizing.points() or tspc.SIZES == LANDED
+def test_the_landed_and_the_chosen_sizes_are_points_of_the_grid():
+    assert tspc.SIZES in sizing.points()
     assert LANDED in sizing.points()
 
 

@@ -67,7 +67,7 @@ The TSPC study's benches (toggle, paper and the others that `doc/benches.rst` li
 
 ## Sizing
 
-The widths of og_tspc_dff_2 come from a kept study. `ogee sizing sweep` runs a fixed grid of stage widths on the schematic netlist, with the drain and source areas and perimeters that `layout/tspc.py` draws at each point, on the toggle, glitch and hold floor benches' code (about an hour on seven workers; a stopped sweep picks up where it was). `ogee sizing candidates` draws the best points and the landed sizes, checks them with signoff's drc and lvs, extracts them, and runs the toggle, glitch, clock_slew and hold_floor benches at every point those benches use. `ogee sizing report --keep` copies both results into `doc/` and writes `doc/tspc_sizing.rst`, whose last section gives the choice. A test rebuilds the page from the kept results, and another checks that the generator draws the chosen widths.
+The widths of og_tspc_dff_2 come from a kept study. `ogee sizing sweep` runs a fixed grid of stage widths on the schematic netlist, with the drain and source areas and perimeters that `layout/tspc.py` draws at each point, on the toggle, glitch and hold floor benches' code (40 minutes on seven workers on 20 December 2026; a stopped sweep picks up where it was). `ogee sizing candidates` draws the best points and the landed sizes, checks them with signoff's drc and lvs, extracts them, and runs the toggle, glitch, clock_slew and hold_floor benches at every point those benches use. `ogee sizing report --keep` copies both results into `doc/` and writes `doc/tspc_sizing.rst`, whose last section gives the choice. A test rebuilds the page from the kept results, and another checks that the generator draws the chosen widths.
 
 ## Datasheets
 

@@ -217,16 +217,35 @@ def write(out=REPORT, sweep_path=sizing.KEPT_SWEEP, candidates_path=sizing.KEPT_
         "",
     ]
     lines += _choice(picked, unheld, landed, measured)
-    Path(out).write_text("\n".join(_wrap(line) for line in lines).rstrip() + "\n")
+    Path(out).write_text("\n".join(_reflow(lines)).rstrip() + "\n")
     return out
 
 
-def _wrap(line, width=100):
-    """Long prose lines folded at `width`; tables and bullets' continuation are kept in shape."""
-    if len(line) <= width or line.startswith((" ", "=", "..")):
-        return line
-    indent = "  " if line.startswith("* ") else ""
-    return textwrap.fill(line, width, subsequent_indent=indent, break_on_hyphens=False)
+def _reflow(lines, width=100):
+    """Prose paragraphs filled to `width`, each bullet on its own; tables, titles and directives kept."""
+    out, paragraph = [], []
+    table = False
+
+    def flush():
+        if paragraph:
+            out.extend(textwrap.wrap(" ".join(paragraph), width, break_on_hyphens=False))
+            paragraph.clear()
+
+    for index, line in enumerate(lines):
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        # a simple table runs from its first rule to the blank line after it
+        table = (table or line.startswith("=")) and bool(line)
+        title = bool(following) and set(following) <= {"=", "-"}
+        if line and not table and not title and not line.startswith((" ", "..", "-", "* ")):
+            paragraph.append(line)
+            continue
+        flush()
+        if line.startswith("* "):
+            out.extend(textwrap.wrap(line, width, subsequent_indent="  ", break_on_hyphens=False))
+        else:
+            out.append(line)
+    flush()
+    return out
 
 
 def _sweep_worst(result, point):

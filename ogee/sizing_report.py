@@ -9,7 +9,6 @@ from collections import Counter
 from datetime import datetime, timezone
 from pathlib import Path
 
-from layout import tspc
 from ogee import sizing
 from ogee.cells import ROOT
 

@@ -17,6 +17,7 @@ from layout.kernel import LayoutError
 from ogee import cdl
 from ogee.bench import flop, glitch, hold_floor, search, sim, toggle
 from ogee.cells import ROOT
+from ogee.char import run
 from ogee.errors import OgeeError
 
 CELL = "og_tspc_dff_2"
@@ -66,15 +67,17 @@ def label(sizes):
     return "_".join(f"{round(value * 100):03d}" for value in astuple(sizes))
 
 
-def where(name):
-    """A sweep point's simulation point by name."""
+def corner_of(name):
+    """A signoff corner, or our own fast cold point, by name."""
     from ogee.char import corners
     from ogee.char.clock_slew import FAST_OWN
 
-    if name == FAST_OWN.name:
-        corner = FAST_OWN
-    else:
-        corner = corners.select([name])[0]
+    return FAST_OWN if name == FAST_OWN.name else corners.select([name])[0]
+
+
+def where(name):
+    """A sweep point's simulation point by name."""
+    corner = corner_of(name)
     return sim.Point.own(corner.name, corner.process, corner.vdd, corner.temp)
 
 
@@ -198,15 +201,14 @@ def measure(sizes, schematic, folder, max_transition, inverter, report=None):
         text = netlist(sizes, schematic)
     except SizingError as error:
         return Result(sizes, str(error).removeprefix("not drawable: "), {}, {}, {})
-    digest = hashlib.sha256((text + Path(inverter).read_text() + f"{max_transition:.6g}").encode()).hexdigest()
     done = folder / "result.json"
-    if done.is_file():
+    digest = _digest(text, Path(inverter).read_text(), f"{max_transition:.6g}")
+    kept = _kept(done, digest)
+    if kept is not None:
         try:
-            kept = json.loads(done.read_text())
-            if kept["digest"] == digest:
-                return Result(sizes, "", kept["toggle"], {tuple(key.split()): value for key, value in kept["droop"].items()},
-                              {tuple(key.split()): value for key, value in kept["float_start"].items()})
-        except (json.JSONDecodeError, KeyError, TypeError):
+            return Result(sizes, "", kept["toggle"], {tuple(key.split()): value for key, value in kept["droop"].items()},
+                          {tuple(key.split()): value for key, value in kept["float_start"].items()})
+        except (KeyError, AttributeError):
             pass
     path = folder / f"{CELL}.spice"
     path.write_text(text)
@@ -229,13 +231,29 @@ def measure(sizes, schematic, folder, max_transition, inverter, report=None):
             verdict = hold_floor.trial(point, CELL, paths, folder / "hold" / name / pattern, hold_floor.START,
                                        pattern, hold_floor.max_transition())
             float_start[(name, pattern)] = 100 * verdict.start_loss / point.vdd
-    done.write_text(json.dumps({"digest": digest, "toggle": toggles,
-                                "droop": {" ".join(key): value for key, value in droop.items()},
-                                "float_start": {" ".join(key): value for key, value in float_start.items()}}))
+    _keep(done, digest, {"toggle": toggles, "droop": {" ".join(key): value for key, value in droop.items()},
+                         "float_start": {" ".join(key): value for key, value in float_start.items()}})
     if report:
         report(f"{label(sizes)}: toggle {toggles['typ']:.3f} GHz typ, {toggles['slow']:.3f} GHz slow, "
                f"worst droop {max(droop.values()):.2f}%, worst float start {max(float_start.values()):.2f}%")
     return Result(sizes, "", toggles, droop, float_start)
+
+
+def _digest(*texts):
+    return hashlib.sha256("".join(texts).encode()).hexdigest()
+
+
+def _kept(path, digest):
+    """What a finished run left in path, if it ran on inputs of this digest; else None."""
+    try:
+        kept = json.loads(Path(path).read_text())
+    except (FileNotFoundError, json.JSONDecodeError, UnicodeDecodeError):
+        return None
+    return kept if isinstance(kept, dict) and kept.get("digest") == digest else None
+
+
+def _keep(path, digest, data):
+    Path(path).write_text(json.dumps({"digest": digest, **data}))
 
 
 def sweep(schematic=None, out=SWEEP, folder=FOLDER / "sweep", jobs=JOBS, grid=GRID, report=None):
@@ -488,23 +506,15 @@ class Candidate:
         return found
 
 
-def _corner(name):
-    from ogee.char import corners
-    from ogee.char.clock_slew import FAST_OWN
-
-    return FAST_OWN if name == FAST_OWN.name else corners.select([name])[0]
-
-
 def own_max_transition(tolerances):
     """CLK's max_transition in ns that ogee char would ask of a cell with these clock slew
     tolerances: half the smallest, rounded down to 10 ps."""
-    from ogee.char.clock_slew import check_max_transition
+    from ogee.char.clock_slew import check_max_transition, half_tolerance
 
     for point, tolerance in tolerances.items():
         if not (isinstance(tolerance, (int, float)) and math.isfinite(tolerance) and tolerance > 0):
             raise SizingError(f"clock slew tolerance at {point} is not a positive number: {tolerance!r}")
-    smallest = min(tolerances.values())
-    value = math.floor(smallest / 2 * 100 + 1e-9) / 100
+    value = half_tolerance(min(tolerances.values()))
     check_max_transition(tolerances, value)
     return value
 
@@ -534,20 +544,16 @@ def bench_candidate(sizes, extracted, folder, report=None):
     shutil.copyfile(sim.netlist(flop.INVERTER), inverter)
 
     # a candidate already benched on the same netlists is read back
-    digest = hashlib.sha256((path.read_text() + inverter.read_text()).encode()).hexdigest()
     done = folder / "figures.json"
-    if done.is_file():
-        try:
-            kept = json.loads(done.read_text())
-            if kept["digest"] == digest:
-                return kept["figures"]
-        except (json.JSONDecodeError, KeyError, TypeError):
-            pass
+    digest = _digest(path.read_text(), inverter.read_text())
+    kept = _kept(done, digest)
+    if kept is not None and isinstance(kept.get("figures"), dict):
+        return kept["figures"]
     figures = {}
 
     tolerances = {}
     for point in SLEW_POINTS:
-        session = Session(_corner(point), folder / "clock_slew" / point)
+        session = Session(corner_of(point), folder / "clock_slew" / point)
         result = clock_slew.attach(session, "", path)
         tolerances[point] = session.run()[result]
     max_transition = own_max_transition(tolerances)
@@ -575,7 +581,7 @@ def bench_candidate(sizes, extracted, folder, report=None):
             continue
         figures[f"hold_{point}_floor_khz"] = found["floor_khz"]
         figures[f"hold_{point}_float_start_pct"] = found["float_start_pct"]
-    done.write_text(json.dumps({"digest": digest, "figures": figures}))
+    _keep(done, digest, {"figures": figures})
     if report:
         report(f"{name}: {figures['toggle_typ_ghz']:.3f} GHz typ, {figures['toggle_slow_ghz']:.3f} GHz slow, "
                f"max_transition {max_transition:g} ns")
@@ -623,7 +629,7 @@ def measure_candidates(sweep_path=SWEEP, schematic=None, out=CANDIDATES, jobs=JO
     drawn = signoff("run", relative, "--only", "drc,lvs")
     if "PASS  drc" not in drawn or "PASS  lvs" not in drawn:
         raise SizingError(f"signoff's drc or lvs did not pass on the candidates (build/signoff/study)")
-    signoff("extract", relative, *names)
+    run.extract(names, config=relative)
     folder = FOLDER / "candidates"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         kit = pool.submit(kit_toggle, folder / toggle.KIT)

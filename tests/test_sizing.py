@@ -289,3 +289,14 @@ def test_every_drawable_point_is_as_wide_as_the_landed_cell():
             continue
         widths.add(round(canvas.cell.dbbox_per_layer(canvas.layer("prBoundary.boundary")).width(), 3))
     assert widths == {6.24}
+
+
+def test_a_finished_run_is_read_back_only_for_the_same_inputs(tmp_path):
+    path = tmp_path / "result.json"
+    digest = sizing._digest("netlist", "inverter", "0.44")
+    sizing._keep(path, digest, {"figures": {"toggle_typ_ghz": 4.0}})
+    assert sizing._kept(path, digest)["figures"] == {"toggle_typ_ghz": 4.0}
+    assert sizing._kept(path, sizing._digest("netlist", "inverter", "0.54")) is None
+    path.write_text('{"digest": ')
+    assert sizing._kept(path, digest) is None
+    assert sizing._kept(tmp_path / "none.json", digest) is None

@@ -248,6 +248,11 @@ def _positive(value):
             and math.isfinite(value) and value > 0)
 
 
+def half_tolerance(smallest):
+    """Half a clock slew tolerance in ns, rounded down to 10 ps: the max_transition that it allows."""
+    return math.floor(smallest / 2 * 100 + 1e-9) / 100
+
+
 def check_max_transition(tolerances, max_transition):
     """Holds CLK's max_transition in ns to half the smallest tolerance over the corners.
 
@@ -267,7 +272,7 @@ def check_max_transition(tolerances, max_transition):
                              f"tolerance, {smallest:g} ns at {corner} (tolerances: {listed})")
     # A value well under half the tolerance is left over from an earlier layout.
     if max_transition < STALE * smallest / 2:
-        suggestion = math.floor(smallest / 2 * 100) / 100
+        suggestion = half_tolerance(smallest)
         raise ClockSlewError(f"CLK max_transition {max_transition:g} ns is well under half the smallest clock slew "
                              f"tolerance, {smallest:g} ns at {corner} (tolerances: {listed}): set it to {suggestion:.2f}")
     return smallest, smallest / 2

@@ -24,11 +24,11 @@ class CharError(OgeeError):
     pass
 
 
-def extract(cells, root=ROOT):
+def extract(cells, root=ROOT, config=CONFIG):
     """signoff extract of the named cells; each netlist must exist afterwards."""
     if shutil.which("signoff") is None:
         raise CharError("signoff is not on PATH")
-    command = ["signoff", "extract", CONFIG] + list(cells)
+    command = ["signoff", "extract", str(config)] + list(cells)
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]

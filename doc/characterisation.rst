@@ -74,7 +74,24 @@ leakage                   power from every source in each input state (for flops
 internal energy           supply energy over each edge's window, less leakage and, where the
                           output rises, the load's CV2. Clock and data pins also get the energy
                           of edges that leave Q as it is.
+input-pin energy          the same supply energy for the edges of an input that move no output,
+                          at the smallest load, one ``internal_power`` group per quiet side
+                          state with that state as ``when`` (A0 of the select while S is high,
+                          S while A0 equals A1, A of the driver while TE_B is high). TE_B always
+                          turns Z on or off, so its group, without ``when``, holds the edges
+                          taken with Z held at the level that A drives, the larger of the two
+                          levels of A, as on a bus where another driver already holds the line.
 ========================  ====================================================================
+
+An input edge can push charge back into VDD through the gate-to-source capacitance of a PMOS, so
+a rising input's entry is often negative. Rise plus fall is what a pin costs per cycle.
+
+The Liberty also carries what swap and SDF tools read. Each cell has a ``cell_footprint`` that is
+its name without the drive (``og_tspc_dff`` for og_tspc_dff_2), under ``in_place_swap_mode :
+match_footprint``, so a tool may swap drives of one cell but never an og_ cell for a kit cell,
+whose footprints carry no prefix. Outputs carry ``min_capacitance``, the smallest load of their
+axis. Every arc with a ``when`` has the same state as ``sdf_cond`` (``A0 == 1'b0 && A1 == 1'b1``),
+and the enable and disable arcs have ``sdf_edges : start_edge``, as the kit writes them.
 
 Transient steps are bounded by an eighth of the expected output edge, because a coarser step
 moved the 20% to 80% slew of a 45 ps edge by more than 1%. Searches compare clock-to-Q with their

@@ -138,3 +138,51 @@ def test_tspc_leakage_of_a_held_state(tmp_path, netlists, plain_deck):
     figures = plain_deck(tmp_path, LEAKAGE.format(netlist=netlists / "og_tspc_dff_2.spice"))
     assert figures["q"] < 0.12
     assert figures["power"] * 1e12 == pytest.approx(values["!CLK&D&!Q"], rel=0.35)
+
+
+# Z is held by a stiff source at the level that A drives, so TE_B's edges move no output;
+# VDD's charge over each edge, less the leakage before it, is the energy.
+ENABLE_HELD = """enable energy with the output held, og_tbuf_4, typical corner
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include {netlist}
+vvdd VDD 0 1.2
+vvss VSS 0 0
+va A 0 {level}
+vz Z 0 {level}
+vte TE_B 0 pwl(0 1.2 0.5n 1.2 {fall_end} 0 2n 0 {rise_end} 1.2 4n 1.2)
+xdut A TE_B Z VDD VSS og_tbuf_4
+.control
+set num_threads=1
+tran 1p 4n 0 1p
+meas tran leak find i(vvdd) at=0.45n
+meas tran fall integ i(vvdd) from=0.5n to=2n
+meas tran rise integ i(vvdd) from=2n to=4n
+let fall_energy = -1.2 * (fall - leak * 1.5e-9)
+let rise_energy = -1.2 * (rise - leak * 2e-9)
+echo "figure fall $&fall_energy"
+echo "figure rise $&rise_energy"
+quit
+.endc
+.end
+"""
+
+
+@needs_tools
+def test_enable_energy_with_the_output_held_at_the_second_slew(tmp_path, netlists, plain_deck):
+    library = liberty.read(TYP)
+    (group,) = liberty.pin(liberty.cell(library, "og_tbuf_4"), "TE_B").subgroups("internal_power")
+    tables = {edge: liberty.table(library, group, f"{edge}_power") for edge in ("rise", "fall")}
+    slew = tables["rise"].index_1[1]
+    full = slew / 0.6 * 1e-9
+    measured = {"rise": [], "fall": []}
+    for level in (0.0, 1.2):
+        deck = ENABLE_HELD.format(netlist=netlists / "og_tbuf_4.spice", level=level,
+                                  fall_end=f"{0.5e-9 + full:.6g}", rise_end=f"{2e-9 + full:.6g}")
+        figures = plain_deck(tmp_path / f"a{level}", deck)
+        for edge in measured:
+            measured[edge].append(figures[edge] * 1e12)
+    # the table takes the larger of the two levels of A on each edge
+    for edge, values in measured.items():
+        expected = tables[edge].values[0][1]
+        assert max(values) == pytest.approx(expected, abs=max(0.0003, 0.1 * abs(expected))), (edge, values)

@@ -5,6 +5,7 @@ from statistics import mean
 
 from ogee.cells import ROOT
 from ogee.char.logic import condition, sensitising, states
+from ogee.char.measure import held_states, quiet_states
 from ogee.errors import OgeeError
 
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
@@ -110,6 +111,7 @@ def header(writer, corner, templates):
     writer.attribute("default_inout_pin_cap", 0.006)
     writer.attribute("default_leakage_power_density", 0)
     writer.attribute("default_max_transition", 2.5074)
+    writer.attribute("in_place_swap_mode", "match_footprint")
     writer.open(f"operating_conditions ({name})")
     writer.attribute("process", 1)
     writer.attribute("temperature", figure(corner.temp))
@@ -207,19 +209,34 @@ def leakage(writer, results, spec, states_):
         writer.close()
 
 
-def open_timing(writer, related, sense, kind, when=None):
+def sdf_condition(side):
+    """The SDF form of a side state, as the kit writes it beside a when (A0 == 1'b0 && A1 == 1'b1)."""
+    return " && ".join(f"{name} == 1'b{value}" for name, value in side.items())
+
+
+def footprint(name):
+    """The cell's name without its drive, so that only drives of one og_ cell swap for each other."""
+    return re.sub(r"_[0-9]+$", "", name)
+
+
+def open_timing(writer, related, sense, kind, side=None, edges=None):
     writer.open("timing ()")
     writer.attribute("related_pin", related, quoted=True)
+    if side:
+        writer.attribute("sdf_cond", sdf_condition(side), quoted=True)
+    if edges:
+        writer.attribute("sdf_edges", edges)
     if sense:
         writer.attribute("timing_sense", sense)
     writer.attribute("timing_type", kind)
-    if when:
-        writer.attribute("when", when, quoted=True)
+    if side:
+        writer.attribute("when", condition(side), quoted=True)
 
 
 def cell(writer, spec, results, cell_area):
     writer.open(f"cell ({spec.name})")
     writer.attribute("area", figure(cell_area))
+    writer.attribute("cell_footprint", footprint(spec.name), quoted=True)
     if spec.flop:
         flop_cell(writer, spec, results)
     else:
@@ -235,6 +252,7 @@ def logic_cell(writer, spec, results):
         writer.open(f"pin ({output})")
         writer.attribute("direction", "output")
         writer.attribute("function", function.text, quoted=True)
+        writer.attribute("min_capacitance", figure(loads[0]))
         writer.attribute("max_capacitance", figure(loads[-1]))
         if enable is not None:
             writer.attribute("three_state", enable.text, quoted=True)
@@ -251,27 +269,27 @@ def logic_cell(writer, spec, results):
                 groups.append((f"{senses.pop()}_unate", None, [condition(side) for side, _ in arcs]))
             else:
                 for side, sense in arcs:
-                    groups.append((f"{sense}_unate", condition(side), [condition(side)]))
+                    groups.append((f"{sense}_unate", side, [condition(side)]))
                 groups.append(("non_unate", None, [condition(side) for side, _ in arcs]))
-            for sense, when, states_ in groups:
-                open_timing(writer, pin, sense, "combinational", when)
+            for sense, side, states_ in groups:
+                open_timing(writer, pin, sense, "combinational", side)
                 delay_tables(writer, results, base, states_, slews, loads)
                 writer.close()
-            for sense, when, states_ in groups:
+            for sense, side, states_ in groups:
                 writer.open("internal_power ()")
                 writer.attribute("related_pin", pin, quoted=True)
-                if when:
-                    writer.attribute("when", when, quoted=True)
+                if side:
+                    writer.attribute("when", condition(side), quoted=True)
                 energy_tables(writer, results, base, states_, slews, loads)
                 writer.close()
         if enable is not None:
             (pin,) = enable.names
             slews = spec.slews[pin]
             base = (spec.name, output, pin)
-            open_timing(writer, pin, "negative_unate", "three_state_enable")
+            open_timing(writer, pin, "negative_unate", "three_state_enable", edges="start_edge")
             delay_tables(writer, results, base, ["enable"], slews, loads)
             writer.close()
-            open_timing(writer, pin, "positive_unate", "three_state_disable")
+            open_timing(writer, pin, "positive_unate", "three_state_disable", edges="start_edge")
             # OpenSTA wants transitions on a disable arc too. A released output has none, so,
             # as the kit does, they repeat the delay.
             for edge in ("rise", "fall"):
@@ -290,6 +308,27 @@ def logic_cell(writer, spec, results):
         middle = len(spec.slews[pin]) // 2
         capacitance(writer, results, spec, pin, input_states(results, spec, pin), middle)
         writer.attribute("max_transition", figure(spec.slews[pin][-1]))
+        logic_passive(writer, results, spec, pin)
+        writer.close()
+
+
+def logic_passive(writer, results, spec, pin):
+    """A pin's internal power: one group for each state in which it moves no output, or for an
+    enable pin one group of its edges with the output held, the larger over the data levels."""
+    slews = spec.slews[pin]
+    quiet = [condition(side) for side in quiet_states(spec, pin)]
+    held = [condition(side) for side, _, _ in held_states(spec, pin)]
+    if not quiet and not held:
+        raise LibraryError(f"{spec.name}: {pin} has neither a state that leaves the outputs alone nor an output it enables")
+    groups = [(state, [state]) for state in quiet] or [(None, held)]
+    for when, states_ in groups:
+        writer.open("internal_power ()")
+        if when:
+            writer.attribute("when", when, quoted=True)
+        for edge in ("rise", "fall"):
+            values = [max(results[("passive", spec.name, pin, state, edge, i)] for state in states_)
+                      for i in range(len(slews))]
+            writer.table(f"{edge}_power", "passive_5", values, slews)
         writer.close()
 
 
@@ -310,6 +349,7 @@ def flop_cell(writer, spec, results):
     writer.open(f"pin ({output})")
     writer.attribute("direction", "output")
     writer.attribute("function", "IQ", quoted=True)
+    writer.attribute("min_capacitance", figure(loads[0]))
     writer.attribute("max_capacitance", figure(loads[-1]))
     base = (spec.name, output, clock)
     open_timing(writer, clock, "non_unate", "rising_edge")

@@ -62,3 +62,24 @@ def sensitising(function, pin, inputs, enable=None):
             continue
         found.append((side, "positive" if high else "negative"))
     return found
+
+
+def masked(function, pin, inputs, enable=None):
+    """Side states of the other inputs under which pin leaves the output where it is.
+
+    With enable, a state that keeps the output off on both levels of pin counts too, and one
+    that turns the output on or off does not."""
+    others = [name for name in inputs if name != pin]
+    found = []
+    for side in states(others):
+        low, high = {**side, pin: 0}, {**side, pin: 1}
+        if enable is not None:
+            off_low, off_high = enable(low), enable(high)
+            if off_low != off_high:
+                continue
+            if off_low:
+                found.append(side)
+                continue
+        if function(low) == function(high):
+            found.append(side)
+    return found

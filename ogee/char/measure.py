@@ -6,7 +6,7 @@ Flop constraints and pulse widths are bisections of a fixed step count run insid
 
 from dataclasses import dataclass, replace
 
-from ogee.char.logic import condition, sensitising, states
+from ogee.char.logic import condition, masked, sensitising, states
 from ogee.char.spec import DATASHEET_POINTS, SpecError
 from ogee.char.spice import Block, Session, number
 
@@ -272,6 +272,63 @@ def toggle_runs(plan, spec, bench, points=None, pins=None, drive=False):
                                  second, end, vdd)
                     emitter.lines.append("destroy all")
                     plan.session.add(bench, emitter.block(1))
+
+
+def quiet_states(spec, pin):
+    """Side states in which a logic cell's input moves none of its outputs."""
+    found = None
+    for output, function in spec.function.items():
+        sides = masked(function, pin, spec.inputs, spec.three_state.get(output))
+        found = sides if found is None else [side for side in found if side in sides]
+    return found or []
+
+
+def held_states(spec, pin):
+    """For an enable pin, every level of the data inputs, with the output to be held where they drive it."""
+    for output, enable in spec.three_state.items():
+        if pin in enable.names:
+            data = [name for name in spec.inputs if name != pin]
+            return [(side, output, spec.function[output]({**side, pin: 0})) for side in states(data)]
+    return []
+
+
+def passive_runs(plan, spec, bench, points=None):
+    """Energy of each input's edges that leave the outputs where they are, over the pin's slews at
+    the smallest load.
+
+    An enable pin always turns its output on or off, so its edges are taken with the output held
+    at the level that the data inputs drive, as on a bus where another driver already holds it."""
+    vdd = plan.corner.vdd
+    for pin in spec.inputs:
+        slews = sorted({i for i, _ in points}) if points else range(len(spec.slews[pin]))
+        runs = [(side, None, None) for side in quiet_states(spec, pin)] or held_states(spec, pin)
+        for side, output, driven_high in runs:
+            state = condition(side)
+            for i in slews:
+                emitter = Emitter(plan)
+                full = ramp(spec.slews[pin][i])
+                start = 0.1 * NS
+                second = start + full + 0.5 * NS
+                end = second + full + 0.5 * NS
+                waves = dict(side)
+                waves[pin] = [(0.0, 0.0), (start, 0.0), (start + full, vdd), (second, vdd),
+                              (second + full, 0.0), (end, 0.0)]
+                emitter.lines += alter_sources(spec, waves, vdd, end)
+                if spec.three_state:
+                    held = vdd if driven_high else 0.0
+                    control = 1.0 if output else 0.0
+                    emitter.lines += [f"alter @v_held[pwl] = {pwl([(0.0, held), (end, held)])}",
+                                      f"alter @v_control[pwl] = {pwl([(0.0, control), (end, control)])}"]
+                for name in spec.outputs:
+                    emitter.lines.append(f"alter {load_cap(name)} = {number(spec.loads[0] * PF)}")
+                size = step(spec.slews[pin][i], spec.loads[0])
+                emitter.lines.append(f"tran {number(size)} {number(end)} 0 {number(size)}")
+                leakage = emitter.measure(f"meas tran {{name}} find i(vvdd) at={number(start)}")
+                leakage = f"(-{leakage})"
+                energy(emitter, ("passive", spec.name, pin, state, "rise", i), start, second, leakage, 0, vdd, False)
+                energy(emitter, ("passive", spec.name, pin, state, "fall", i), second, end, leakage, 0, vdd, False)
+                emitter.lines.append("destroy all")
+                plan.session.add(bench, emitter.block(1))
 
 
 def source_power(spec, state, vdd, current):
@@ -734,6 +791,8 @@ def plan_cell(plan, spec, compare_only=False):
     toggle_runs(plan, spec, bench, points)
     if spec.three_state:
         three_state_runs(plan, spec, bench, points)
+    if not compare_only:
+        passive_runs(plan, spec, bench)
     leakage_runs(plan, spec, bench)
 
 

@@ -53,6 +53,45 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 
 An unknown cell, a missing schematic or netlist, or a garbled netlist stops a command with a one-line message and a non-zero exit, and leaves the files it would have written as they were.
 
+## Using the cells
+
+### In an OpenROAD flow
+
+An ORFS design on the ihp-sg13g2 platform takes our views beside the kit's:
+
+| variable | files |
+|---|---|
+| `ADDITIONAL_LEFS` | `lef/og_*.lef` |
+| `ADDITIONAL_LIBS` and `ADDITIONAL_TYP_LIBS` | `lib/ogee_typ_1p20V_25C.lib` |
+| `ADDITIONAL_SLOW_LIBS` | `lib/ogee_slow_1p08V_125C.lib` |
+| `ADDITIONAL_GDS` | `build/gds/og_*.gds` |
+
+The GDS is not committed. It exists only after `make library` (or `make cells`) has run in the project. The platform builds its Liberty list from its own typical file and `ADDITIONAL_TYP_LIBS`, while synthesis blackboxes the cells it finds in `ADDITIONAL_LIBS`, so the typical file goes in both. A design's `config.mk` then holds, with `OGEE` set to the project's root:
+
+```make
+export ADDITIONAL_LEFS = $(wildcard $(OGEE)/lef/og_*.lef)
+export ADDITIONAL_LIBS = $(OGEE)/lib/ogee_typ_1p20V_25C.lib
+export ADDITIONAL_TYP_LIBS = $(OGEE)/lib/ogee_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(OGEE)/lib/ogee_slow_1p08V_125C.lib
+export ADDITIONAL_GDS = $(wildcard $(OGEE)/build/gds/og_*.gds)
+```
+
+`doc/orfs_example/` is a whole design with this fragment, one instance of each drawn cell. On 20 December 2026 `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/doc/orfs_example/config.mk WORK_HOME=$PWD/build/orfs_example` took it through the stock flow to a merged GDS in 53 s on this machine, with the four og_ masters in the final netlist and in the GDS. That run was not put through signoff's DRC or LVS, and CI does not run it.
+
+Each cell's `cell_footprint` is its name without the drive (`og_mux2` for og_mux2_2), so a resizer that swaps by footprint can trade drives of one og_ cell but never an og_ cell for a kit cell.
+
+The Liberty covers two of the kit's six corners: typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C). The kit's fast corners at 1.32 V and 1.65 V, and its typ and slow corners at 1.50 V and 1.35 V, have no view of our cells, so a flow given `CORNERS = slow fast` cannot time them at its fast corner.
+
+### In xschem
+
+The symbols `cells/og_*.sym` sit beside their schematics. xschem finds them once `cells/` is on its library path, for example with this line at the end of a copy of the kit's `xschemrc` (`$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc`):
+
+```tcl
+append XSCHEM_LIBRARY_PATH :/path/to/ogee-prescale/cells
+```
+
+An instance is then placed as `og_mux2_2.sym`, and the netlist descends into `og_mux2_2.sch`. The symbols carry VDD and VSS as pins, so each instance is wired to its supplies.
+
 ## Layout
 
 Generators in `layout/` draw with `klayout.db` on the kit's layers, found by name in the kit's KLayout layer properties, and take every rule value by name from the kit's rule table (`Gat_a`, `Cnt_f` and so on). The row template in `layout/template.py` is generated from the kit's own cells by `tools/read_template.py`, and a test rereads the kit and compares. The committed LEF abstracts are written from the built GDS and must equal what CI rebuilds. Each signal pin carries the kit's antenna figures on Metal1: ANTENNAGATEAREA under ANTENNAMODEL OXIDE1 for the gates that the netlist puts on it (W x L), and ANTENNADIFFAREA for the source and drain Activ that its net reaches in the layout. The same computation on the kit's own sg13g2_inv_1, sg13g2_mux2_2 and sg13g2_dfrbpq_2 gives the figures of the kit's LEF, which a test checks pin by pin.

@@ -2,7 +2,31 @@
 
 import os
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
+
+from ogee.errors import OgeeError
+
+
+class WriteError(OgeeError):
+    pass
+
+
+@contextmanager
+def writing(path):
+    """Turns an OSError inside the block into a WriteError naming path and the system's reason."""
+    try:
+        yield
+    except OSError as error:
+        raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
+
+
+def folder(path):
+    """Creates path and its parents where missing."""
+    path = Path(path)
+    with writing(path):
+        path.mkdir(parents=True, exist_ok=True)
+    return path
 
 
 def install(target, write):
@@ -10,16 +34,17 @@ def install(target, write):
 
     A failure in write leaves target as it was."""
     target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{target.stem}.", suffix=target.suffix, dir=target.parent)
-    os.close(handle)
-    try:
-        write(temporary)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, target)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+    folder(target.parent)
+    with writing(target):
+        handle, temporary = tempfile.mkstemp(prefix=f".{target.stem}.", suffix=target.suffix, dir=target.parent)
+        os.close(handle)
+        try:
+            write(temporary)
+            os.chmod(temporary, 0o644)
+            os.replace(temporary, target)
+        finally:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
     return target
 
 
@@ -31,13 +56,14 @@ def install_all(texts):
     try:
         for target, text in texts.items():
             target = Path(target)
-            target.parent.mkdir(parents=True, exist_ok=True)
+            folder(target.parent)
             temporary = target.with_name(f".{target.name}.new")
-            temporary.write_text(text)
             staged.append((temporary, target))
-    except BaseException:
+            with writing(target):
+                temporary.write_text(text)
+        for temporary, target in staged:
+            with writing(target):
+                os.replace(temporary, target)
+    finally:
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)
-        raise
-    for temporary, target in staged:
-        os.replace(temporary, target)

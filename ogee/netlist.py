@@ -10,7 +10,7 @@ from layout.kit import KIT
 from ogee import cdl
 from ogee.cells import ROOT, lookup
 from ogee.errors import OgeeError
-from ogee.files import install
+from ogee.files import folder, install, writing
 
 TIMEOUT = 120
 
@@ -29,13 +29,15 @@ def netlist(name, *, schematic=None, out_dir=None):
     if not schematic.is_file():
         raise NetlistError(f"{name}: missing schematic {schematic}")
     out_dir = Path(out_dir) if out_dir is not None else ROOT / "build" / "netlist"
-    run_dir = out_dir / "run" / name
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = folder(out_dir / "run" / name)
 
     checked = run_dir / f"{name}.cdl"
-    checked.unlink(missing_ok=True)
+    with writing(checked):
+        checked.unlink(missing_ok=True)
     raw = run_xschem(schematic.resolve(), run_dir, f"{name}.xschem.cdl")
-    checked.write_text(rewrite(raw.read_text(errors="replace"), cell, schematic))
+    text = rewrite(raw.read_text(errors="replace"), cell, schematic)
+    with writing(checked):
+        checked.write_text(text)
 
     # validate before anything reaches out_dir
     subckt = cdl.read(checked, name)
@@ -67,7 +69,8 @@ def run_xschem(schematic, run_dir, output):
         raise NetlistError(f"cannot create {home / '.xschem'}: {error}") from None
 
     raw = run_dir / output
-    raw.unlink(missing_ok=True)
+    with writing(raw):
+        raw.unlink(missing_ok=True)
     log = run_dir / "xschem.log"
     command = [
         program, "-n", "-s", "-q", "-x",
@@ -78,7 +81,9 @@ def run_xschem(schematic, run_dir, output):
         str(schematic),
     ]
     environment = dict(os.environ, PDK=KIT, HOME=str(home))
-    with open(log, "w") as stream:
+    with writing(log):
+        stream = open(log, "w")
+    with stream:
         stream.write(shlex.join(command) + "\n")
         stream.flush()
         try:

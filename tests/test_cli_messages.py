@@ -1,0 +1,121 @@
+"""One-line messages and a non-zero exit from the ogee command."""
+
+import builtins
+import errno
+import io
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from layout import tspc
+from ogee import cells, cli, files, layoutcmd, netlist
+
+CASES = Path(__file__).parent / "cases"
+CELL = "og_tspc_dff_2"
+
+
+def fails(capsys, argv):
+    """Runs the command, which must fail with one line on stderr and nothing on stdout."""
+    assert cli.main(argv) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.count("\n") == 1, output.err
+    return output.err
+
+
+# build folders that cannot be written
+
+def _refuse(folder, original, path_of, writes=lambda *args, **options: True):
+    def guarded(*args, **options):
+        path = path_of(*args, **options)
+        if isinstance(path, (str, os.PathLike)) and writes(*args, **options):
+            if Path(os.path.abspath(path)).is_relative_to(folder):
+                raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(path))
+        return original(*args, **options)
+    return guarded
+
+
+@pytest.fixture
+def read_only(monkeypatch):
+    """Makes folders read-only. Where chmod does not bind, as for root, writes under them are refused instead."""
+    made = []
+
+    def make(folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        folder.chmod(0o555)
+        made.append(folder)
+        probe = folder / ".probe"
+        try:
+            probe.touch()
+        except PermissionError:
+            return folder
+        probe.unlink()
+
+        folder = folder.resolve()
+        changing = os.O_WRONLY | os.O_RDWR | os.O_CREAT
+        monkeypatch.setattr(os, "mkdir", _refuse(folder, os.mkdir, lambda path, *rest, **options: path))
+        monkeypatch.setattr(os, "open", _refuse(folder, os.open, lambda path, flags, *rest, **options: path,
+                                                lambda path, flags, *rest, **options: flags & changing))
+        monkeypatch.setattr(os, "replace", _refuse(folder, os.replace, lambda source, target, **options: target))
+        opened = _refuse(folder, io.open, lambda path, mode="r", *rest, **options: path,
+                         lambda path, mode="r", *rest, **options: set(mode) & set("wax+"))
+        monkeypatch.setattr(io, "open", opened)
+        monkeypatch.setattr(builtins, "open", opened)
+        return folder
+
+    yield make
+    for folder in made:
+        folder.chmod(0o755)
+
+
+def test_install_into_a_read_only_folder_leaves_the_old_file(tmp_path, read_only, sentinel):
+    target = sentinel(tmp_path / "out" / "cell.gds")
+    read_only(target.parent)
+    with pytest.raises(files.WriteError, match=re.escape(f"cannot write {target}: Permission denied")):
+        files.install(target, lambda path: Path(path).write_text("new"))
+    assert target.read_text() == "earlier output\n"
+    assert os.listdir(target.parent) == ["cell.gds"]
+
+
+def test_install_all_stages_nothing_when_one_folder_is_read_only(tmp_path, read_only, sentinel):
+    first = sentinel(tmp_path / "lib" / "typ.lib")
+    second = sentinel(tmp_path / "verilog" / "cell.v")
+    read_only(second.parent)
+    with pytest.raises(files.WriteError, match=re.escape(f"cannot write {second}: Permission denied")):
+        files.install_all({first: "new\n", second: "new\n"})
+    assert first.read_text() == second.read_text() == "earlier output\n"
+    assert os.listdir(first.parent) == ["typ.lib"]
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A tree under tmp_path with the cell's schematic, netlist and layout, for the commands to find."""
+    (tmp_path / "cells").mkdir()
+    shutil.copy(cells.CELLS[CELL].schematic, tmp_path / "cells")
+    for module in (cells, netlist, layoutcmd):
+        monkeypatch.setattr(module, "ROOT", tmp_path)
+    build = tmp_path / "build"
+    (build / "netlist").mkdir(parents=True)
+    shutil.copy(CASES / "lef_og_tspc_dff_2.cdl", build / "netlist" / f"{CELL}.cdl")
+    (build / "gds").mkdir()
+    tspc.og_tspc_dff_2().save(str(build / "gds" / f"{CELL}.gds"))
+    (build / "lef").mkdir()
+    (build / "lef" / f"{CELL}.lef").write_text("earlier output\n")
+    return build
+
+
+@pytest.mark.parametrize("command, kept, named", [
+    ("netlist", f"netlist/{CELL}.cdl", f"netlist/run/{CELL}"),
+    ("layout", f"gds/{CELL}.gds", f"gds/{CELL}.gds"),
+    ("lef", f"lef/{CELL}.lef", f"lef/{CELL}.lef"),
+])
+def test_read_only_build_folder_fails_in_one_line(tree, read_only, capsys, command, kept, named):
+    old = (tree / kept).read_bytes()
+    folder = read_only((tree / kept).parent)
+    error = fails(capsys, [command, CELL])
+    assert error == f"ogee {command}: cannot write {tree / named}: Permission denied\n"
+    assert (tree / kept).read_bytes() == old
+    assert sorted(os.listdir(folder)) == sorted([Path(kept).name])

@@ -72,8 +72,11 @@ def run_xschem(schematic, run_dir, output):
     with writing(raw):
         raw.unlink(missing_ok=True)
     log = run_dir / "xschem.log"
+
+    # Without --pipe xschem closes stdout and stderr when they are not a terminal, and its
+    # errors never reach the log.
     command = [
-        program, "-n", "-s", "-q", "-x",
+        program, "-n", "-s", "-q", "-x", "--pipe",
         "--rcfile", str(rcfile),
         "--tcl", SETTINGS,
         "-o", str(run_dir),
@@ -91,13 +94,37 @@ def run_xschem(schematic, run_dir, output):
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                     timeout=TIMEOUT)
         except subprocess.TimeoutExpired:
-            raise NetlistError(f"xschem took over {TIMEOUT} s on {schematic}, see {log}") from None
+            raise NetlistError(f"xschem took over {TIMEOUT} s on {schematic}, see {log}{excerpt(log)}") from None
 
     if result.returncode != 0:
-        raise NetlistError(f"xschem exited with status {result.returncode} on {schematic}, see {log}")
+        raise NetlistError(f"xschem exited with status {result.returncode} on {schematic}, see {log}{excerpt(log)}")
     if not raw.is_file() or raw.stat().st_size == 0:
-        raise NetlistError(f"xschem wrote no netlist for {schematic}, see {log}")
+        raise NetlistError(f"xschem wrote no netlist for {schematic}, see {log}{excerpt(log)}")
     return raw
+
+
+# xschem's start-up lines, which come before anything it has to say about the schematic
+BANNER = ("Using run time directory", "Sourcing ", "MODELS_")
+
+
+def excerpt(log, count=3, width=100):
+    """The first few lines of xschem's own output in its log, trimmed, as ' (line; line; N more lines)'."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return ""
+    lines = []
+    for line in text.splitlines()[1:]:
+        line = line.strip()
+        # xschem frames its net warnings with a row of dashes and the schematic's path
+        if line and not line.startswith(BANNER) and not line.startswith("---"):
+            lines.append(line if len(line) <= width else line[:width - 3] + "...")
+    if not lines:
+        return ""
+    shown = lines[:count]
+    if len(lines) > count:
+        shown.append(f"{len(lines) - count} more lines")
+    return f" ({'; '.join(shown)})"
 
 
 def rewrite(text, cell, schematic):

@@ -119,3 +119,27 @@ def test_read_only_build_folder_fails_in_one_line(tree, read_only, capsys, comma
     assert error == f"ogee {command}: cannot write {tree / named}: Permission denied\n"
     assert (tree / kept).read_bytes() == old
     assert sorted(os.listdir(folder)) == sorted([Path(kept).name])
+
+
+# xschem's own errors
+
+def test_refused_schematic_gives_xschems_own_lines(tmp_path):
+    schematic = tmp_path / "garbled.sch"
+    shutil.copy(CASES / "netlist_garbled.sch", schematic)
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.netlist(CELL, schematic=schematic, out_dir=tmp_path / "out")
+    message = str(caught.value)
+    log = tmp_path / "out" / "run" / CELL / "xschem.log"
+    assert message.startswith(f"xschem exited with status 10 on {schematic}, see {log} (")
+    assert "(EOF reached, malformed {...} string input, missing close brace; Error: undriven node" in message
+    assert "\n" not in message
+    assert "missing close brace" in log.read_text()
+
+
+def test_xschems_lines_are_few_and_trimmed(tmp_path):
+    log = tmp_path / "xschem.log"
+    log.write_text("xschem -n cell.sch\nUsing run time directory XSCHEM_SHAREDIR = /usr\nSourcing rc init file\n"
+                   "-----------cell.sch\n" + "x" * 150 + "\nsecond\n\nthird\nfourth\nfifth\n")
+    assert netlist.excerpt(log) == f" ({'x' * 97}...; second; third; 2 more lines)"
+    log.write_text("xschem -n cell.sch\nSourcing rc init file\n")
+    assert netlist.excerpt(log) == ""

@@ -12,6 +12,7 @@ import pytest
 
 from layout import tspc
 from ogee import cells, cli, files, layoutcmd, netlist
+from ogee.bench import hold_floor
 
 CASES = Path(__file__).parent / "cases"
 CELL = "og_tspc_dff_2"
@@ -24,6 +25,32 @@ def fails(capsys, argv):
     assert output.out == ""
     assert output.err.count("\n") == 1, output.err
     return output.err
+
+
+def hold_floor_cells():
+    names = [cell.name for cell in cells.drawn()]
+    return [name for name in hold_floor.CELLS if name in names]
+
+
+# cells of the hold-floor bench
+
+def test_hold_floor_names_its_flops_for_a_drawn_flop_of_another_kind(capsys):
+    error = fails(capsys, ["hold-floor", "og_msdff_2"])
+    assert error == (f"ogee hold-floor: og_msdff_2 is drawn, but the hold-floor bench takes only TSPC flops "
+                     f"({', '.join(hold_floor_cells())})\n")
+
+
+def test_hold_floor_keeps_unknown_cell_for_a_name_outside_the_set(capsys):
+    error = fails(capsys, ["hold-floor", "og_nosuch_1"])
+    assert error.startswith("ogee hold-floor: unknown cell 'og_nosuch_1' (the hold-floor bench takes ")
+
+
+def test_hold_floor_offers_only_drawn_flops_and_says_when_one_is_not_drawn(capsys):
+    error = fails(capsys, ["hold-floor", "og_tspc_dff_4"])
+    assert error.startswith("ogee hold-floor: og_tspc_dff_4 is not drawn yet (")
+    offered = error.rstrip(")\n").rpartition("takes ")[2].split(", ")
+    assert offered == hold_floor_cells()
+    assert "og_tspc_dff_4" not in offered
 
 
 # build folders that cannot be written

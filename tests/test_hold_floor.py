@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import cli
+from ogee import cells, cli
 from ogee.bench import hold_floor, search, sim
 from ogee.bench.hold_floor import HoldFloorError
 from ogee.bench.wave import Wave
@@ -382,10 +382,18 @@ def one_line_failure(capsys, argv, message):
     (["hold-floor", "og_nope"], "unknown cell 'og_nope'"),
     (["hold-floor", "og_tspc_dff_2", "--corner", "warm"], "unknown corner 'warm'"),
     (["hold-floor", "og_tspc_dff_2", "--corner", "warm", "--simulate"], "unknown corner 'warm'"),
-    (["hold-floor", "og_tspc_dff_4"], "no hold_floor [[bench]] of og_tspc_dff_4"),
+    pytest.param(["hold-floor", "og_tspc_dff_4"], "no hold_floor [[bench]] of og_tspc_dff_4",
+                 marks=pytest.mark.xfail(strict=True, reason="og_tspc_dff_4 is refused as not drawn yet, "
+                                                             "before the configuration is read")),
 ])
 def test_unknown_cell_or_corner_fails(last_run, capsys, argv, message):
     one_line_failure(capsys, argv, message)
+
+
+def test_drawn_flop_without_a_bench_fails(last_run, capsys, monkeypatch):
+    drawn = hold_floor.drawn()
+    monkeypatch.setattr(hold_floor, "drawn", lambda: [*drawn, cells.CELLS["og_tspc_dff_4"]])
+    one_line_failure(capsys, ["hold-floor", "og_tspc_dff_4"], "no hold_floor [[bench]] of og_tspc_dff_4")
 
 
 def test_missing_netlist_fails(capsys, monkeypatch, tmp_path):

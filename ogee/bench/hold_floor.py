@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee.bench import flop, search, sim
-from ogee.cells import ROOT
+from ogee.cells import CELLS as CELL_SET, ROOT, drawn
 from ogee.errors import OgeeError
 
 CELL = "og_tspc_dff_2"
@@ -420,8 +420,14 @@ def choose(names, limits=None):
 
 
 def check_cell(cell):
+    drawn_cells = [each.name for each in drawn()]
+    takes = ", ".join(name for name in CELLS if name in drawn_cells) or "no drawn cell yet"
+    if cell not in CELL_SET:
+        raise HoldFloorError(f"unknown cell {cell!r} (the hold-floor bench takes {takes})")
+    if cell not in drawn_cells:
+        raise HoldFloorError(f"{cell} is not drawn yet (the hold-floor bench takes {takes})")
     if cell not in CELLS:
-        raise HoldFloorError(f"unknown cell {cell!r} (the hold floor bench takes {', '.join(CELLS)})")
+        raise HoldFloorError(f"{cell} is drawn, but the hold-floor bench takes only TSPC flops ({takes})")
 
 
 def simulate(cell, names=(), folder=None, report=None, limits=None):

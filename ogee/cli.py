@@ -8,6 +8,28 @@ from ogee.cells import CellError
 from ogee.errors import OgeeError
 
 
+def corner_names(values, known, default=()):
+    """Corners of a --corner option, comma-separated and repeatable, in order and without repeats."""
+    if values is None:
+        return list(default)
+    names = []
+    for value in values:
+        for name in value.split(","):
+            name = name.strip()
+            if not name:
+                raise OgeeError(f"--corner {value!r} holds an empty name (known: {', '.join(known)})")
+            if name not in known:
+                raise OgeeError(f"unknown corner {name!r} (known: {', '.join(known)})")
+            if name not in names:
+                names.append(name)
+    return names
+
+
+def _configured_corners():
+    from ogee.char import corners
+    return list(corners.configured())
+
+
 def _netlist(args):
     from ogee import netlist
     for name in args.cells:
@@ -39,13 +61,13 @@ def _verify(args):
 
 def _char(args):
     from ogee.char import report
-    corners = [name.strip() for name in args.corner.split(",") if name.strip()]
-    return report.main(corners, args.cells or None)
+    return report.main(corner_names(args.corner, _configured_corners(), ("typ", "slow")), args.cells or None)
 
 
 def _toggle(args):
     from ogee.bench import toggle
-    return toggle.command(args.cell, args.corner, simulate=args.simulate, divider=args.div2)
+    names = corner_names(args.corner, _configured_corners(), ("typ",))
+    return toggle.command(args.cell, names, simulate=args.simulate, divider=args.div2)
 
 
 def _hold_floor(args):
@@ -54,7 +76,7 @@ def _hold_floor(args):
     def progress(message):
         print(f"ogee hold-floor: {message}", file=sys.stderr, flush=True)
 
-    names = [name.strip() for value in args.corner or [] for name in value.split(",") if name.strip()]
+    names = corner_names(args.corner, list(hold_floor.places()))
     hold_floor.show(args.cell, names, args.simulate, report=progress)
     return 0
 
@@ -82,6 +104,11 @@ def _drawn(args):
     return 0
 
 
+def corner_option(command, default):
+    command.add_argument("--corner", action="append", metavar="NAME",
+                         help=f"corners by name, comma-separated or repeated (default {default})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogee", description="ogee-prescale cell library tools")
     parser.add_argument("--version", action="version", version=__version__)
@@ -104,14 +131,14 @@ def main(argv=None):
     command.set_defaults(run=_verify)
 
     command = commands.add_parser("char", help="extraction, one ngspice session per corner, Liberty and Verilog")
-    command.add_argument("--corner", default="typ,slow", help="corners by name, comma-separated (default typ,slow)")
+    corner_option(command, "typ,slow")
     command.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every drawn cell)")
     command.set_defaults(run=_char)
 
     command = commands.add_parser("toggle", help="highest divide-by-2 clock of a flop, extracted")
     command.add_argument("cell", metavar="CELL")
     command.add_argument("--div2", action="store_true", help="the divide-by-2 bench (the only one)")
-    command.add_argument("--corner", default="typ", help="a corner by name (default typ)")
+    corner_option(command, "typ")
     command.add_argument("--simulate", action="store_true",
                          help="run the search here instead of reading the last signoff run")
     command.set_defaults(run=_toggle)
@@ -119,8 +146,7 @@ def main(argv=None):
     command = commands.add_parser("hold-floor", help="lowest clock at which a TSPC flop's floating nodes hold, "
                                                      "from the last signoff run or simulated")
     command.add_argument("cell", metavar="CELL")
-    command.add_argument("--corner", action="append", metavar="NAME",
-                         help="typ, slow, typ_hot or fast_hot, repeated or comma-separated (default: all)")
+    corner_option(command, "all of typ, slow, typ_hot and fast_hot")
     command.add_argument("--simulate", action="store_true",
                          help="run the search here, in build/bench/hold_floor/CELL/CORNER")
     command.set_defaults(run=_hold_floor)

@@ -12,7 +12,8 @@ import pytest
 
 from layout import tspc
 from ogee import cells, cli, files, layoutcmd, netlist
-from ogee.bench import hold_floor
+from ogee.bench import hold_floor, toggle
+from ogee.errors import OgeeError
 
 CASES = Path(__file__).parent / "cases"
 CELL = "og_tspc_dff_2"
@@ -51,6 +52,49 @@ def test_hold_floor_offers_only_drawn_flops_and_says_when_one_is_not_drawn(capsy
     offered = error.rstrip(")\n").rpartition("takes ")[2].split(", ")
     assert offered == hold_floor_cells()
     assert "og_tspc_dff_4" not in offered
+
+
+# --corner, read alike by every command
+
+@pytest.mark.parametrize("argv", [
+    ["hold-floor", CELL],
+    ["toggle", CELL, "--div2"],
+    ["char"],
+])
+@pytest.mark.parametrize("corner", ["", " ", "typ,,slow", "typ,"])
+def test_blank_corner_is_refused(capsys, argv, corner):
+    error = fails(capsys, [*argv, "--corner", corner])
+    assert f"--corner {corner!r} holds an empty name (known: typ, slow" in error
+
+
+@pytest.mark.parametrize("argv, known", [
+    (["hold-floor", CELL], "typ, slow, typ_hot, fast_hot"),
+    (["toggle", CELL, "--div2"], "typ, slow"),
+    (["char"], "typ, slow"),
+])
+def test_unknown_corner_is_refused_with_the_commands_own_list(capsys, argv, known):
+    error = fails(capsys, [*argv, "--corner", "typ", "--corner", "nokit"])
+    assert error.endswith(f": unknown corner 'nokit' (known: {known})\n")
+
+
+@pytest.mark.parametrize("command, module, function, extra", [
+    ("hold-floor", hold_floor, "show", [CELL]),
+    ("toggle", toggle, "command", [CELL, "--div2"]),
+    ("char", None, "main", []),
+])
+def test_corners_are_comma_separated_repeatable_and_kept_once(monkeypatch, command, module, function, extra):
+    if module is None:
+        from ogee.char import report as module
+    seen = []
+    monkeypatch.setattr(module, function, lambda *args, **options: seen.append(args) or 0)
+    assert cli.main([command, *extra, "--corner", "slow, typ", "--corner", "slow", "--corner", "typ"]) == 0
+    assert ["slow", "typ"] in [list(argument) for argument in seen[0] if isinstance(argument, list)]
+
+
+def test_corner_names_keep_the_default_when_not_given():
+    assert cli.corner_names(None, ["typ", "slow"], ("typ",)) == ["typ"]
+    with pytest.raises(OgeeError, match="unknown corner 'fast'"):
+        cli.corner_names(["fast"], ["typ", "slow"])
 
 
 # build folders that cannot be written

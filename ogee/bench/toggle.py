@@ -88,8 +88,8 @@ ROWS = {TSPC: "toggle_tspc_ghz", KIT: "toggle_kit_ghz"}
 FLOPS = (TSPC, "og_msdff_2", KIT)
 
 
-def command(cell, corner_name, simulate=False, divider=True, report=None):
-    """`ogee toggle`: a flop's highest divide-by-2 clock in GHz at a corner, read or simulated."""
+def command(cell, corner_names, simulate=False, divider=True, report=None):
+    """`ogee toggle`: a flop's highest divide-by-2 clock in GHz at each named corner, read or simulated."""
     from ogee.bench import values
     from ogee.cells import ROOT
     from ogee.char import corners
@@ -98,19 +98,27 @@ def command(cell, corner_name, simulate=False, divider=True, report=None):
         raise sim.BenchError("only the divide-by-2 bench exists: pass --div2")
     if cell not in FLOPS:
         raise sim.BenchError(f"{cell} is not a flop of the toggle bench ({', '.join(FLOPS)})")
-    corner = corners.select([corner_name])[0]
+    names = [corner_names] if isinstance(corner_names, str) else list(corner_names)
+    chosen = corners.select(names)
+
     if simulate:
-        point = sim.Point.own(corner.name, corner.process, corner.vdd, corner.temp)
-        folder = ROOT / "build" / "bench" / "toggle" / cell / corner.name
-        found = highest(point, cell, sim.netlist(cell), sim.netlist(flop.INVERTER), folder, report or log)
-        ghz, source = found.passing / 1e9, f"simulated in {folder}"
-    else:
-        if cell not in ROWS:
-            raise sim.BenchError(f"signoff's toggle bench measures {' and '.join(ROWS)} only: "
-                                 f"pass --simulate for {cell}")
-        ghz, source = values.figure(ROWS[cell], corner.name), f"from {values.VALUES}"
-    print(f"{cell} divide-by-2 at {corner.name}: {ghz:.4f} GHz ({source})")
+        for corner in chosen:
+            point = sim.Point.own(corner.name, corner.process, corner.vdd, corner.temp)
+            folder = ROOT / "build" / "bench" / "toggle" / cell / corner.name
+            found = highest(point, cell, sim.netlist(cell), sim.netlist(flop.INVERTER), folder, report or log)
+            _print(cell, corner.name, found.passing / 1e9, f"simulated in {folder}")
+        return 0
+
+    if cell not in ROWS:
+        raise sim.BenchError(f"signoff's toggle bench measures {' and '.join(ROWS)} only: "
+                             f"pass --simulate for {cell}")
+    for corner in chosen:
+        _print(cell, corner.name, values.figure(ROWS[cell], corner.name), f"from {values.VALUES}")
     return 0
+
+
+def _print(cell, corner, ghz, source):
+    print(f"{cell} divide-by-2 at {corner}: {ghz:.4f} GHz ({source})")
 
 
 def log(message):

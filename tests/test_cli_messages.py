@@ -12,7 +12,7 @@ import pytest
 
 from layout import tspc
 from ogee import cells, cli, files, layoutcmd, netlist
-from ogee.bench import hold_floor, toggle
+from ogee.bench import hold_floor, toggle, values
 from ogee.errors import OgeeError
 
 CASES = Path(__file__).parent / "cases"
@@ -95,6 +95,42 @@ def test_corner_names_keep_the_default_when_not_given():
     assert cli.corner_names(None, ["typ", "slow"], ("typ",)) == ["typ"]
     with pytest.raises(OgeeError, match="unknown corner 'fast'"):
         cli.corner_names(["fast"], ["typ", "slow"])
+
+
+# toggle figures of the last signoff run
+
+TABLE = "row,where,value,unit,netlist\ntoggle_tspc_ghz,typ,4.1771,GHz,layout\ntoggle_tspc_ghz,slow,2.6219,GHz,layout\n"
+
+
+@pytest.fixture
+def table(tmp_path, monkeypatch):
+    path = tmp_path / "values.csv"
+    path.write_text(TABLE)
+    monkeypatch.setattr(values, "VALUES", path)
+    return path
+
+
+def test_toggle_prints_each_corner(table, capsys):
+    assert cli.main(["toggle", CELL, "--div2", "--corner", "slow,typ"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        f"{CELL} divide-by-2 at slow: 2.6219 GHz (from {table})",
+        f"{CELL} divide-by-2 at typ: 4.1771 GHz (from {table})",
+    ]
+
+
+def test_toggle_of_a_flop_signoff_does_not_measure_points_to_simulate(table, capsys):
+    error = fails(capsys, ["toggle", "og_msdff_2", "--div2", "--corner", "slow"])
+    assert error == ("ogee toggle: the last signoff run has no toggle figure of og_msdff_2 at slow, because its "
+                     "toggle bench measures only og_tspc_dff_2 and sg13g2_dfrbpq_2; "
+                     "pass --simulate to run the bench here\n")
+
+
+def test_toggle_at_a_corner_missing_from_the_run_points_to_simulate(table, capsys):
+    table.write_text(TABLE.replace(",slow,", ",typ temp=125,"))
+    error = fails(capsys, ["toggle", CELL, "--div2", "--corner", "typ,slow"])
+    assert error == (f"ogee toggle: the last signoff run has no toggle figure of {CELL} at slow, because {table} "
+                     f"has no toggle_tspc_ghz at slow (it has typ, typ temp=125); "
+                     f"pass --simulate to run the bench here\n")
 
 
 # build folders that cannot be written

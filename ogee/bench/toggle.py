@@ -109,12 +109,24 @@ def command(cell, corner_names, simulate=False, divider=True, report=None):
             _print(cell, corner.name, found.passing / 1e9, f"simulated in {folder}")
         return 0
 
+    # signoff runs the toggle bench on two flops only, at its own corners
     if cell not in ROWS:
-        raise sim.BenchError(f"signoff's toggle bench measures {' and '.join(ROWS)} only: "
-                             f"pass --simulate for {cell}")
+        measured = " and ".join(ROWS)
+        raise sim.BenchError(_no_figure(cell, " or ".join(names), f"its toggle bench measures only {measured}"))
+    table = values.read()
+    row = ROWS[cell]
     for corner in chosen:
-        _print(cell, corner.name, values.figure(ROWS[cell], corner.name), f"from {values.VALUES}")
+        if (row, corner.name) not in table:
+            raise values.ValuesError(_no_figure(cell, corner.name,
+                                                f"{values.VALUES} has {values.absence(table, row, corner.name)}"))
+    for corner in chosen:
+        _print(cell, corner.name, table[(row, corner.name)], f"from {values.VALUES}")
     return 0
+
+
+def _no_figure(cell, where, reason):
+    return f"the last signoff run has no toggle figure of {cell} at {where}, because {reason}; " \
+           "pass --simulate to run the bench here"
 
 
 def _print(cell, corner, ghz, source):

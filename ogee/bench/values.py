@@ -40,11 +40,16 @@ def read(path=None):
     return values
 
 
+def absence(values, row, where):
+    """Why values has no figure of row at where, as 'no ROW at WHERE (it has ...)'."""
+    known = sorted({point for name, point in values if name == row})
+    found = f"it has {', '.join(known)}" if known else "it has no such row"
+    return f"no {row} at {where} ({found})"
+
+
 def figure(row, where, path=None):
     path = path or VALUES
     values = read(path)
     if (row, where) not in values:
-        known = sorted({point for name, point in values if name == row})
-        found = f"it has {', '.join(known)}" if known else "it has no such row"
-        raise ValuesError(f"{Path(path)}: no {row} at {where} ({found})")
+        raise ValuesError(f"{Path(path)}: {absence(values, row, where)}")
     return values[(row, where)]

@@ -20,9 +20,8 @@ def corner_names(values, known, default=()):
                 raise OgeeError(f"--corner {value!r} holds an empty name (known: {', '.join(known)})")
             if name not in known:
                 raise OgeeError(f"unknown corner {name!r} (known: {', '.join(known)})")
-            if name not in names:
-                names.append(name)
-    return names
+            names.append(name)
+    return list(dict.fromkeys(names))
 
 
 def _configured_corners():

@@ -48,9 +48,11 @@ both corners (row ``toggle_over_kit``).
      - 1.728 GHz
      - 1.517
 
-``ogee toggle CELL --div2 --corner NAME`` prints a flop's limit from the last signoff run, and
-with ``--simulate`` runs the same search in ``build/bench/toggle/CELL/CORNER`` (og_msdff_2 only
-this way). ``tests/test_toggle.py`` checks the divide-by-2 rule on drawn waveforms, just inside
+``ogee toggle CELL --div2 --corner typ,slow`` prints a flop's limit at each named corner from the
+last signoff run, which holds og_tspc_dff_2 and sg13g2_dfrbpq_2 at signoff's corners. With
+``--simulate`` it runs the same search in ``build/bench/toggle/CELL/CORNER`` (og_msdff_2 only
+this way). ``--corner`` is read as in ``ogee char`` and ``ogee hold-floor``, comma-separated or
+repeated. ``tests/test_toggle.py`` checks the divide-by-2 rule on drawn waveforms, just inside
 and just past each limit, and runs plain decks at 3% below and above the limit that the search
 finds at typ. Those decks measure the span of 64 output periods with ngspice's own ``meas``:
 below the limit it is 128 clock periods, above it is not.
@@ -422,9 +424,9 @@ each point. It reads ``build/signoff/ogee/report.json`` to see that the spec che
 on the hold_floor benches from ``signoff/ogee.toml``, and their values from
 ``build/signoff/ogee/spec/values.csv``. ``--corner NAME`` (repeated or comma-separated) picks
 points, and ``--simulate`` runs the same searches here in ``build/bench/hold_floor/CELL/CORNER``
-and prints the same lines, with the progress of each search on stderr. An unknown cell or corner,
-a missing netlist, configuration or report, or a garbled one stops the command with a one-line
-message.
+and prints the same lines, with the progress of each search on stderr. The bench takes only the
+drawn TSPC flops. Any other cell, an unknown or blank corner, a missing netlist, configuration or
+report, or a garbled one stops the command with a one-line message.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~

@@ -10,7 +10,7 @@ from layout.kit import KIT
 from ogee import cdl
 from ogee.cells import ROOT, lookup
 from ogee.errors import OgeeError
-from ogee.files import install
+from ogee.files import folder, install, writing
 
 TIMEOUT = 120
 
@@ -29,13 +29,15 @@ def netlist(name, *, schematic=None, out_dir=None):
     if not schematic.is_file():
         raise NetlistError(f"{name}: missing schematic {schematic}")
     out_dir = Path(out_dir) if out_dir is not None else ROOT / "build" / "netlist"
-    run_dir = out_dir / "run" / name
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = folder(out_dir / "run" / name)
 
     checked = run_dir / f"{name}.cdl"
-    checked.unlink(missing_ok=True)
+    with writing(checked):
+        checked.unlink(missing_ok=True)
     raw = run_xschem(schematic.resolve(), run_dir, f"{name}.xschem.cdl")
-    checked.write_text(rewrite(raw.read_text(errors="replace"), cell, schematic))
+    text = rewrite(raw.read_text(errors="replace"), cell, schematic)
+    with writing(checked):
+        checked.write_text(text)
 
     # validate before anything reaches out_dir
     subckt = cdl.read(checked, name)
@@ -67,10 +69,14 @@ def run_xschem(schematic, run_dir, output):
         raise NetlistError(f"cannot create {home / '.xschem'}: {error}") from None
 
     raw = run_dir / output
-    raw.unlink(missing_ok=True)
+    with writing(raw):
+        raw.unlink(missing_ok=True)
     log = run_dir / "xschem.log"
+
+    # Without --pipe xschem closes stdout and stderr when they are not a terminal, and its
+    # errors never reach the log.
     command = [
-        program, "-n", "-s", "-q", "-x",
+        program, "-n", "-s", "-q", "-x", "--pipe",
         "--rcfile", str(rcfile),
         "--tcl", SETTINGS,
         "-o", str(run_dir),
@@ -78,7 +84,9 @@ def run_xschem(schematic, run_dir, output):
         str(schematic),
     ]
     environment = dict(os.environ, PDK=KIT, HOME=str(home))
-    with open(log, "w") as stream:
+    with writing(log):
+        stream = open(log, "w")
+    with stream:
         stream.write(shlex.join(command) + "\n")
         stream.flush()
         try:
@@ -86,13 +94,37 @@ def run_xschem(schematic, run_dir, output):
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                     timeout=TIMEOUT)
         except subprocess.TimeoutExpired:
-            raise NetlistError(f"xschem took over {TIMEOUT} s on {schematic}, see {log}") from None
+            raise NetlistError(f"xschem took over {TIMEOUT} s on {schematic}, see {log}{excerpt(log)}") from None
 
     if result.returncode != 0:
-        raise NetlistError(f"xschem exited with status {result.returncode} on {schematic}, see {log}")
+        raise NetlistError(f"xschem exited with status {result.returncode} on {schematic}, see {log}{excerpt(log)}")
     if not raw.is_file() or raw.stat().st_size == 0:
-        raise NetlistError(f"xschem wrote no netlist for {schematic}, see {log}")
+        raise NetlistError(f"xschem wrote no netlist for {schematic}, see {log}{excerpt(log)}")
     return raw
+
+
+# xschem's start-up lines, which come before anything it has to say about the schematic
+BANNER = ("Using run time directory", "Sourcing ", "MODELS_")
+
+
+def excerpt(log, count=3, width=100):
+    """The first few lines of xschem's own output in its log, trimmed, as ' (line; line; N more lines)'."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return ""
+    lines = []
+    for line in text.splitlines()[1:]:
+        line = line.strip()
+        # xschem frames its net warnings with a row of dashes and the schematic's path
+        if line and not line.startswith(BANNER) and not line.startswith("---"):
+            lines.append(line if len(line) <= width else line[:width - 3] + "...")
+    if not lines:
+        return ""
+    shown = lines[:count]
+    if len(lines) > count:
+        shown.append(f"{len(lines) - count} more lines")
+    return f" ({'; '.join(shown)})"
 
 
 def rewrite(text, cell, schematic):

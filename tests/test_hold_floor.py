@@ -382,9 +382,7 @@ def one_line_failure(capsys, argv, message):
     (["hold-floor", "og_nope"], "unknown cell 'og_nope'"),
     (["hold-floor", "og_tspc_dff_2", "--corner", "warm"], "unknown corner 'warm'"),
     (["hold-floor", "og_tspc_dff_2", "--corner", "warm", "--simulate"], "unknown corner 'warm'"),
-    pytest.param(["hold-floor", "og_tspc_dff_4"], "no hold_floor [[bench]] of og_tspc_dff_4",
-                 marks=pytest.mark.xfail(strict=True, reason="og_tspc_dff_4 is refused as not drawn yet, "
-                                                             "before the configuration is read")),
+    (["hold-floor", "og_tspc_dff_4"], "og_tspc_dff_4 is not drawn yet"),
 ])
 def test_unknown_cell_or_corner_fails(last_run, capsys, argv, message):
     one_line_failure(capsys, argv, message)

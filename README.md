@@ -42,8 +42,8 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `ogee lef CELL` | LEF abstract from the built GDS, in `build/lef/` |
 | `ogee verify --all` | `signoff run signoff/ogee.toml --only drc,abutment,lvs`, passed through |
 | `ogee char --corner typ,slow` | extraction, one ngspice session per corner, Liberty in `build/lib/` and Verilog in `build/verilog/` |
-| `ogee toggle CELL --div2 --corner NAME` | a flop's highest divide-by-2 clock from the last `signoff run`, or with `--simulate` from the toggle bench run here |
-| `ogee hold-floor CELL [--corner NAME]` | a TSPC flop's hold floor at typ, slow, typ at 1.32 V and 125 C and our own mos_ff, 1.32 V, 125 C point, from the last `signoff run`, or with `--simulate` from the search run here |
+| `ogee toggle CELL --div2 [--corner typ,slow]` | a flop's highest divide-by-2 clock at each named corner (default typ). The last `signoff run` holds it for og_tspc_dff_2 and sg13g2_dfrbpq_2 at typ and slow. og_msdff_2, or a corner missing from that run, needs `--simulate`, which runs the toggle bench here in `build/bench/toggle/CELL/CORNER` |
+| `ogee hold-floor CELL [--corner NAME,...]` | a drawn TSPC flop's hold floor at typ, slow, typ at 1.32 V and 125 C and our own mos_ff, 1.32 V, 125 C point, from the last `signoff run`, or with `--simulate` from the search run here |
 | `ogee datasheet [CELL ...]` | datasheets of the drawn cells against their nearest kit cells, with a delay plot each and an index, in `build/doc/datasheets/` |
 | `ogee sizing sweep\|candidates\|report [--keep]` | the sizing study of og_tspc_dff_2: the schematic sweep, the drawn and extracted candidates on the benches, and `doc/tspc_sizing.rst` from the kept results (see Sizing) |
 | `ogee drawn` | lists the cells whose schematic and generator both exist |
@@ -51,7 +51,7 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `make cells` | netlists, layouts and LEF only, without characterisation |
 | `make views` | copies the built LEF, Liberty, Verilog and datasheets into the committed `lef/`, `lib/`, `verilog/` and `doc/datasheets/` (never run by CI) |
 
-An unknown cell, a missing schematic or netlist, or a garbled netlist stops a command with a one-line message and a non-zero exit, and leaves the files it would have written as they were.
+An unknown or undrawn cell, a blank or unknown corner, a missing schematic or netlist, a garbled netlist or a build folder that cannot be written stops a command with a one-line message and a non-zero exit, and leaves the files it would have written as they were. When xschem refuses a schematic, the message quotes xschem's own first lines and names its log. `--corner` is read the same way by every command that takes it: names separated by commas, or the option repeated.
 
 ## Using the cells
 

@@ -286,7 +286,8 @@ def test_aborted_run_stops_the_bench_with_its_log(monkeypatch, tmp_path):
                 pause={"pattern": 0.02})
     with pytest.raises(sim.SolverAbort, match="deck.log"):
         hold_floor.measure(POINT, hold_floor.CELL, PATHS, tmp_path, slew=0.54e-9)
-    assert len(seen["pattern"]) < 25
+    # under load the divider can abort before the pattern search has run a trial
+    assert len(seen.get("pattern", [])) < 25
 
 
 def test_first_point_failing_stops_the_bench(monkeypatch, tmp_path):

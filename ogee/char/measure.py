@@ -292,7 +292,7 @@ def held_states(spec, pin):
     return []
 
 
-def passive_runs(plan, spec, bench, points=None):
+def passive_runs(plan, spec, bench):
     """Energy of each input's edges that leave the outputs where they are, over the pin's slews at
     the smallest load.
 
@@ -300,11 +300,10 @@ def passive_runs(plan, spec, bench, points=None):
     at the level that the data inputs drive, as on a bus where another driver already holds it."""
     vdd = plan.corner.vdd
     for pin in spec.inputs:
-        slews = sorted({i for i, _ in points}) if points else range(len(spec.slews[pin]))
         runs = [(side, None, None) for side in quiet_states(spec, pin)] or held_states(spec, pin)
         for side, output, driven_high in runs:
             state = condition(side)
-            for i in slews:
+            for i in range(len(spec.slews[pin])):
                 emitter = Emitter(plan)
                 full = ramp(spec.slews[pin][i])
                 start = 0.1 * NS

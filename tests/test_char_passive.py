@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from ogee import liberty
-from ogee.char import library, logic, measure
+from ogee.char import library, logic
 from ogee.char.spec import CellSpec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,15 +31,15 @@ TBUF = cell_spec("og_tbuf_4", "A", ["A", "TE_B"], "TE_B")
 # states in which a pin moves no output
 
 def test_quiet_states_of_the_select():
-    assert measure.quiet_states(MUX, "A0") == [{"A1": 0, "S": 1}, {"A1": 1, "S": 1}]
-    assert measure.quiet_states(MUX, "S") == [{"A0": 0, "A1": 0}, {"A0": 1, "A1": 1}]
+    assert logic.quiet_states(MUX, "A0") == [{"A1": 0, "S": 1}, {"A1": 1, "S": 1}]
+    assert logic.quiet_states(MUX, "S") == [{"A0": 0, "A1": 0}, {"A0": 1, "A1": 1}]
 
 
 def test_the_driver_data_is_quiet_only_while_disabled_and_its_enable_never():
-    assert measure.quiet_states(TBUF, "A") == [{"TE_B": 1}]
-    assert measure.quiet_states(TBUF, "TE_B") == []
-    assert measure.held_states(TBUF, "TE_B") == [({"A": 0}, "Z", False), ({"A": 1}, "Z", True)]
-    assert measure.held_states(TBUF, "A") == []
+    assert logic.quiet_states(TBUF, "A") == [{"TE_B": 1}]
+    assert logic.quiet_states(TBUF, "TE_B") == []
+    assert logic.held_states(TBUF, "TE_B") == [({"A": 0}, "Z", False), ({"A": 1}, "Z", True)]
+    assert logic.held_states(TBUF, "A") == []
 
 
 # the written groups

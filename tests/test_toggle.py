@@ -132,10 +132,10 @@ def test_command_reads_the_spec_table(tmp_path, monkeypatch, capsys):
     path = tmp_path / "values.csv"
     path.write_text(VALUES)
     monkeypatch.setattr(values, "VALUES", path)
-    assert toggle.command(toggle.KIT, "typ") == 0
+    assert toggle.command(toggle.KIT, ["typ"]) == 0
     assert "2.8438 GHz" in capsys.readouterr().out
     with pytest.raises(values.ValuesError, match="no toggle_tspc_ghz at slow \\(it has typ\\)"):
-        toggle.command(toggle.TSPC, "slow")
+        toggle.command(toggle.TSPC, ["slow"])
 
 
 @pytest.mark.parametrize("cell, corner, divider, message", [
@@ -147,4 +147,4 @@ def test_command_reads_the_spec_table(tmp_path, monkeypatch, capsys):
 def test_command_refuses_bad_requests(cell, corner, divider, message):
     from ogee.char.corners import CornerError
     with pytest.raises((sim.BenchError, CornerError), match=message):
-        toggle.command(cell, corner, divider=divider)
+        toggle.command(cell, [corner], divider=divider)

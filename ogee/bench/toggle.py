@@ -98,7 +98,7 @@ def command(cell, corner_names, simulate=False, divider=True, report=None):
         raise sim.BenchError("only the divide-by-2 bench exists: pass --div2")
     if cell not in FLOPS:
         raise sim.BenchError(f"{cell} is not a flop of the toggle bench ({', '.join(FLOPS)})")
-    names = [corner_names] if isinstance(corner_names, str) else list(corner_names)
+    names = list(corner_names)
     chosen = corners.select(names)
 
     if simulate:

@@ -4,8 +4,7 @@ import re
 from statistics import mean
 
 from ogee.cells import ROOT
-from ogee.char.logic import condition, sensitising, states
-from ogee.char.measure import held_states, quiet_states
+from ogee.char.logic import condition, held_states, quiet_states, sensitising, states
 from ogee.errors import OgeeError
 
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)

@@ -83,3 +83,21 @@ def masked(function, pin, inputs, enable=None):
         if function(low) == function(high):
             found.append(side)
     return found
+
+
+def quiet_states(spec, pin):
+    """Side states in which a logic cell's input moves none of its outputs."""
+    found = None
+    for output, function in spec.function.items():
+        sides = masked(function, pin, spec.inputs, spec.three_state.get(output))
+        found = sides if found is None else [side for side in found if side in sides]
+    return found or []
+
+
+def held_states(spec, pin):
+    """For an enable pin, every level of the data inputs, with the output to be held where they drive it."""
+    for output, enable in spec.three_state.items():
+        if pin in enable.names:
+            data = [name for name in spec.inputs if name != pin]
+            return [(side, output, spec.function[output]({**side, pin: 0})) for side in states(data)]
+    return []

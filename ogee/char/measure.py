@@ -6,7 +6,7 @@ Flop constraints and pulse widths are bisections of a fixed step count run insid
 
 from dataclasses import dataclass, replace
 
-from ogee.char.logic import condition, masked, sensitising, states
+from ogee.char.logic import condition, held_states, quiet_states, sensitising, states
 from ogee.char.spec import DATASHEET_POINTS, SpecError
 from ogee.char.spice import Block, Session, number
 
@@ -272,24 +272,6 @@ def toggle_runs(plan, spec, bench, points=None, pins=None, drive=False):
                                  second, end, vdd)
                     emitter.lines.append("destroy all")
                     plan.session.add(bench, emitter.block(1))
-
-
-def quiet_states(spec, pin):
-    """Side states in which a logic cell's input moves none of its outputs."""
-    found = None
-    for output, function in spec.function.items():
-        sides = masked(function, pin, spec.inputs, spec.three_state.get(output))
-        found = sides if found is None else [side for side in found if side in sides]
-    return found or []
-
-
-def held_states(spec, pin):
-    """For an enable pin, every level of the data inputs, with the output to be held where they drive it."""
-    for output, enable in spec.three_state.items():
-        if pin in enable.names:
-            data = [name for name in spec.inputs if name != pin]
-            return [(side, output, spec.function[output]({**side, pin: 0})) for side in states(data)]
-    return []
 
 
 def passive_runs(plan, spec, bench):

@@ -93,6 +93,13 @@ whose footprints carry no prefix. Outputs carry ``min_capacitance``, the smalles
 axis. Every arc with a ``when`` has the same state as ``sdf_cond`` (``A0 == 1'b0 && A1 == 1'b1``),
 and the enable and disable arcs have ``sdf_edges : start_edge``, as the kit writes them.
 
+Each table template carries the axes of the tables that use it, so there is one template for each
+set of axes (``delay_5x5_1`` for CLK's slews up to its 0.44 ns max_transition, ``delay_5x5_2`` for
+the other pins). ABC, which Yosys and ORFS use to map logic, crashes on a template that declares
+its variables without indices. Dynamic cells (``dynamic = true`` in ``cells/char.toml``, the TSPC
+flops) carry ``dont_use : true``, so that synthesis never infers them. A plain flop then maps onto
+og_msdff_2 or a kit flop, and a TSPC flop is used only where a netlist instantiates it.
+
 Transient steps are bounded by an eighth of the expected output edge, because a coarser step
 moved the 20% to 80% slew of a 45 ps edge by more than 1%. Searches compare clock-to-Q with their
 own reference run, so they use a fixed 25 ps step.

@@ -45,10 +45,11 @@ def test_the_driver_data_is_quiet_only_while_disabled_and_its_enable_never():
 # the written groups
 
 def written(spec, pin, values):
-    writer = library.Writer()
-    library.logic_passive(writer, library.Results(values), spec, pin)
-    template = "power_lut_template (passive_5) {\n variable_1 : input_transition_time;\n}\n"
-    return liberty.parse("library (test) {\n" + template + writer.text() + "}\n")
+    cells = library.Writer()
+    library.logic_passive(cells, library.Results(values), spec, pin)
+    head = library.Writer(depth=1)
+    library.templates(head, cells.templates)
+    return liberty.parse("library (test) {\n" + head.text() + cells.text() + "}\n")
 
 
 def passive_values(cell, pin, states, rise, fall):

@@ -1,7 +1,10 @@
 # ogee-prescale: cell views, tests and sign-off
 
+# The project's own environment, made from $(PYTHON) and never installed into it
 PYTHON ?= python3
-OGEE := $(PYTHON) -m ogee.cli
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+OGEE := $(VENV_PYTHON) -m ogee.cli
 SIGNOFF ?= signoff
 export PDK := ihp-sg13g2
 
@@ -11,10 +14,10 @@ DRAWN = $(shell $(OGEE) drawn)
 
 library: cells char datasheets
 
-# The Python package and its pinned dependencies, installed into $(PYTHON)'s environment when
-# pyproject.toml is newer than the stamp, or when the package or a dependency is missing there.
-INSTALLED := build/.installed
-HAS_PACKAGE := $(shell $(PYTHON) -c "import importlib.metadata as m, importlib.util as u; \
+# The package and its pinned dependencies go into .venv when pyproject.toml is newer than the
+# stamp, or when the environment, the package or a dependency is missing there.
+INSTALLED := $(VENV)/.installed
+HAS_PACKAGE := $(shell $(VENV_PYTHON) -c "import importlib.metadata as m, importlib.util as u; \
 	m.version('ogee-prescale'); print(all(u.find_spec(n) for n in ('klayout', 'pytest')))" 2>/dev/null)
 ifneq ($(HAS_PACKAGE),True)
 .PHONY: $(INSTALLED)
@@ -23,8 +26,9 @@ endif
 install: $(INSTALLED)
 
 $(INSTALLED): pyproject.toml
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
-	@mkdir -p $(@D) && touch $@
+	test -x $(VENV_PYTHON) || $(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 # What a layout change rebuilds; the planted faults build this much.
 cells: lefs
@@ -60,7 +64,7 @@ test: $(INSTALLED)
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 
 pytest: $(INSTALLED)
-	$(PYTHON) -m pytest -q
+	$(VENV_PYTHON) -m pytest -q
 
 # The whole sign-off; its verdict is the target's status, after the open items are printed.
 signoff: $(INSTALLED)

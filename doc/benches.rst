@@ -233,11 +233,11 @@ is held by the spec rows on ``worst_pct``.
 Points
 ~~~~~~
 
-``python3 -m ogee.bench.glitch`` is the signoff bench. It runs once per signoff corner (typ,
-mos_tt at 1.2 V and 25 C, and slow, mos_ss at 1.08 V and 125 C) on signoff's header and extracted
-netlist. The falling-edge charge loss is largest at fast process and low temperature, so
-``python3 -m ogee.bench.glitch --fast-own`` runs the same bench at our own point mos_ff, 1.32 V,
--40 C, which is not a signoff corner. Outside signoff it takes ``build/extracted`` and writes to
+``.venv/bin/python -m ogee.bench.glitch`` is the signoff bench. It runs once per signoff corner
+(typ, mos_tt at 1.2 V and 25 C, and slow, mos_ss at 1.08 V and 125 C) on signoff's header and
+extracted netlist. The falling-edge charge loss is largest at fast process and low temperature, so
+``.venv/bin/python -m ogee.bench.glitch --fast-own`` runs the same bench at our own point mos_ff,
+1.32 V, -40 C, which is not a signoff corner. Outside signoff it takes ``build/extracted`` and writes to
 ``build/bench/glitch_fast_own``. Each invocation makes two runs side by side and took 3.3 s of
 wall time on this machine.
 
@@ -409,7 +409,7 @@ point     process  supply  temperature  run by
 typ       mos_tt   1.20 V  25 C         signoff, ``[[bench]] hold_floor``
 slow      mos_ss   1.08 V  125 C        signoff, ``[[bench]] hold_floor``
 typ_hot   mos_tt   1.32 V  125 C        signoff, a ``[[spec]]`` row with ``at``
-fast_hot  mos_ff   1.32 V  125 C        our own point, ``python3 -m ogee.bench.hold_floor
+fast_hot  mos_ff   1.32 V  125 C        our own point, ``.venv/bin/python -m ogee.bench.hold_floor
                                         --fast-hot`` with ``no_corners``
 ========  =======  ======  ===========  =====================================================
 

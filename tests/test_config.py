@@ -51,3 +51,12 @@ def test_faults_are_planted_by_patch_and_fail_lvs():
     assert set(faults) >= {"tspc_y_precharge_cut", "tspc_stage2_clock_long"}
     for fault in faults.values():
         assert (ROOT / fault["patch"]).is_file()
+
+
+def test_benches_run_in_the_project_environment():
+    import importlib.util
+
+    for bench in CONFIG["bench"]:
+        words = bench["command"].split()
+        assert words[:2] == [".venv/bin/python", "-m"], bench["name"]
+        assert importlib.util.find_spec(words[2]) is not None, words[2]

@@ -30,8 +30,8 @@ POINTS = ("first", "middle", "last")
 EDGES = ("rise", "fall")
 ARC_SUFFIX = {"combinational": "", "rising_edge": "", "three_state_enable": " (enable)",
               "three_state_disable": " (disable)"}
-FAMILIES = {"tspc": "A true single-phase clock (TSPC) D flip-flop", "msdff": "A static master-slave D flip-flop",
-            "tristate": "A three-state driver", "clkbuf": "A clock buffer"}
+FAMILIES = {"tspc": "true single-phase clock (TSPC) D flip-flop", "msdff": "static master-slave D flip-flop",
+            "tristate": "three-state driver", "clkbuf": "clock buffer"}
 SETUP_HOLD_RULE = ("the data-to-clock offset at which clock-to-Q has grown by 5% over its value with data long "
                    'settled (lecture notes "Sequential MOS Logic Circuits", determining setup and hold time, '
                    "figure 8.27)")
@@ -292,8 +292,30 @@ def lef_size(path, name):
     return sites, width, height
 
 
-def transistors(path, name):
-    return round(sum(device.params.get("m", 1) for device in cdl.read(path, name).devices))
+def transistors(subckt):
+    return round(sum(device.params.get("m", 1) for device in subckt.devices))
+
+
+def port_order(subckt, cell_group, path):
+    """A subcircuit's ports in netlist order; they must be the Liberty cell's pins and the supplies,
+    each exactly once."""
+    expected = sorted([pin for pin, _ in reader.pins(cell_group)] + list(spec_table.SUPPLIES))
+    if sorted(subckt.ports) != expected:
+        raise DatasheetError(f"{path}: .SUBCKT {subckt.name} lists {' '.join(subckt.ports) or 'no ports'}, "
+                             f"while {cell_group.where()} and the supplies give {' '.join(expected)}")
+    return tuple(subckt.ports)
+
+
+def footprint(groups, required):
+    """The cell_footprint of one cell in every corner's Liberty, which must agree."""
+    found = [group.attribute("cell_footprint") for group in groups]
+    if required and None in found:
+        group = groups[found.index(None)]
+        raise DatasheetError(f"{group.where()}: {group.name} has no cell_footprint")
+    if len(set(found)) > 1:
+        raise DatasheetError(f"{groups[0].name}: cell_footprint differs between the corners "
+                             f"({', '.join(str(value) for value in found)})")
+    return found[0]
 
 
 def fingers(path, name):
@@ -336,8 +358,20 @@ def kind_of(name, spec):
     family = CELLS[name].family
     if family == "mux":
         selects = [pin for pin in spec.inputs if pin.startswith("S")]
-        return f"A {2 ** len(selects)}:1 select"
-    return FAMILIES.get(family, "A cell")
+        return f"{2 ** len(selects)}:1 select"
+    return FAMILIES.get(family, "cell")
+
+
+def released_while(enable):
+    """The pin and level that release a three-state output, where one pin alone does."""
+    if len(enable.names) != 1:
+        return None
+    pin = enable.names[0]
+    if enable({pin: 1}) and not enable({pin: 0}):
+        return pin, "high"
+    if enable({pin: 0}) and not enable({pin: 1}):
+        return pin, "low"
+    return None
 
 
 def described(spec):
@@ -351,7 +385,7 @@ def described(spec):
         enable = spec.three_state.get(output)
         if enable is None:
             sentences.append(f"{output} {phrase}.")
-        elif len(enable.names) == 1 and enable({enable.names[0]: 1}) and not enable({enable.names[0]: 0}):
+        elif released_while(enable) == (enable.names[0], "high"):
             pin = enable.names[0]
             sentences.append(f"{output} {phrase} while {pin} is low and is released (high impedance) "
                              f"while {pin} is high.")
@@ -360,25 +394,73 @@ def described(spec):
     return " ".join(sentences)
 
 
-def phrase_of(function, inputs):
-    def literal(assignments):
-        for pin in inputs:
-            if all(function(state) == state[pin] for state in assignments):
-                return pin
-            if all(function(state) != state[pin] for state in assignments):
-                return f"the inverse of {pin}"
-        return None
+def literal(function, inputs, assignments):
+    """The input that the function follows (A) or inverts (!A) over these states, if there is one."""
+    for pin in inputs:
+        if all(function(state) == state[pin] for state in assignments):
+            return pin
+        if all(function(state) != state[pin] for state in assignments):
+            return f"!{pin}"
+    return None
 
+
+def selection(function, inputs):
+    """(select, low, high) of a function that follows one literal while select is low and another
+    while it is high."""
     everything = list(states(inputs))
-    single = literal(everything)
-    if single:
-        return f"is {single}" if single.startswith("the inverse") else f"follows {single}"
     for select in inputs:
-        low = literal([state for state in everything if not state[select]])
-        high = literal([state for state in everything if state[select]])
+        low = literal(function, inputs, [state for state in everything if not state[select]])
+        high = literal(function, inputs, [state for state in everything if state[select]])
         if low and high and select not in (low, high):
-            return f"follows {low} while {select} is low and {high} while {select} is high"
+            return select, low, high
+    return None
+
+
+def spoken(text):
+    return f"the inverse of {text[1:]}" if text.startswith("!") else text
+
+
+def phrase_of(function, inputs):
+    single = literal(function, inputs, list(states(inputs)))
+    if single:
+        return f"is {spoken(single)}" if single.startswith("!") else f"follows {single}"
+    found = selection(function, inputs)
+    if found:
+        select, low, high = found
+        return f"follows {spoken(low)} while {select} is low and {spoken(high)} while {select} is high"
     return f"is {function.text} (Liberty notation)"
+
+
+def equation(spec):
+    """The function in a line, for the index: Q = D at rising CLK, X = S ? A1 : A0."""
+    if spec.flop:
+        return f"{spec.flop['output']} = {spec.flop['data']} at rising {spec.flop['clock']}"
+    parts = []
+    for output, function in spec.function.items():
+        inputs = [pin for pin in spec.inputs if pin in function.names]
+        single = literal(function, inputs, list(states(inputs)))
+        found = None if single else selection(function, inputs)
+        if single:
+            text = f"{output} = {single}"
+        elif found:
+            select, low, high = found
+            text = f"{output} = {select} ? {high} : {low}"
+        else:
+            text = f"{output} = {function.text}"
+        enable = spec.three_state.get(output)
+        if enable is not None:
+            released = released_while(enable)
+            if released:
+                pin, level = released
+                text += f" while {pin} is {'low' if level == 'high' else 'high'}"
+            else:
+                text += f", high-Z while {enable.text}"
+        parts.append(text)
+    return ", ".join(parts)
+
+
+def function_text(name, spec):
+    return f"{kind_of(name, spec)}, {equation(spec)}"
 
 
 def truth_table(spec):
@@ -441,8 +523,8 @@ class Marks:
         return text + "*" if interpolated else text
 
 
-def join(items):
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+def join(items, word="and"):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + f" {word} " + items[-1]
 
 
 # Gathering
@@ -480,6 +562,7 @@ class Subject:
 class Sheet:
     name: str
     kit: str
+    function: str
     rst: str
     svg: str
     sites: tuple
@@ -566,16 +649,43 @@ class Sources:
                 f"cdl/sg13g2_stdcell.cdl under $PDK_ROOT/{KIT_VIEWS.as_posix()}; not edited by hand.")
 
 
-def sizes(subject, sources):
+def sizes(subject, sources, circuits):
     name, kit = subject.name, subject.kit
     ours = lef_size(sources.build / "lef" / f"{name}.lef", name)
     theirs = lef_size(sources.kit_lef, kit)
     return {"sites": (ours[0], theirs[0]), "width": (ours[1], theirs[1]), "height": (ours[2], theirs[2]),
             "area": (ours[1] * ours[2], theirs[1] * theirs[2]),
-            "transistors": (transistors(sources.build / "netlist" / f"{name}.cdl", name),
-                            transistors(sources.kit_cdl, kit)),
+            "transistors": tuple(transistors(circuit) for _, circuit in circuits),
             "fingers": (fingers(sources.build / "extracted" / f"{name}.spice", name),
                         fingers(sources.build / "extracted" / f"{kit}.spice", kit))}
+
+
+def netlists(subject, sources):
+    """(path, subcircuit) of our schematic netlist and of the kit's CDL."""
+    ours = sources.build / "netlist" / f"{subject.name}.cdl"
+    return ((ours, cdl.read(ours, subject.name)), (sources.kit_cdl, cdl.read(sources.kit_cdl, subject.kit)))
+
+
+def interface(circuits, figures):
+    """Port order and cell_footprint of our cell and of the kit cell."""
+    typical = figures[TYPICAL]
+    return {"ports": tuple(port_order(circuit, group, path)
+                           for (path, circuit), group in zip(circuits, (typical.cell, typical.kit_cell))),
+            "footprint": (footprint([figure.cell for figure in figures.values()], required=True),
+                          footprint([figure.kit_cell for figure in figures.values()], required=False))}
+
+
+def never_inferred(subject, figures, sources):
+    """The other flops of our Liberty that synthesis may use; a TSPC cell itself must be marked
+    dont_use in every corner."""
+    for figure in figures.values():
+        if figure.cell.attribute("dont_use", "").lower() != "true":
+            raise DatasheetError(f"{figure.library.source}: {subject.name} is not marked dont_use, which a "
+                                 f"dynamic flop must be")
+    library = sources.ours[TYPICAL]
+    return [group.name for group in library.groups
+            if group.kind == "cell" and group.name != subject.name and group.subgroups("ff")
+            and group.attribute("dont_use", "").lower() != "true"]
 
 
 class CornerFigures:
@@ -726,9 +836,12 @@ class CornerFigures:
 
 def make_sheet(name, sources):
     subject = sources.subject(name)
-    size = sizes(subject, sources)
     figures = {corner.name: CornerFigures(subject, corner, sources) for corner in sources.corners}
     typical = figures[TYPICAL]
+    circuits = netlists(subject, sources)
+    size = sizes(subject, sources, circuits)
+    size.update(interface(circuits, figures))
+    others = never_inferred(subject, figures, sources) if name.startswith("og_tspc") else None
 
     worst_rows = {}
     for corner_name, figure in figures.items():
@@ -739,14 +852,15 @@ def make_sheet(name, sources):
     if kit_energy <= 0:
         raise DatasheetError(f"{sources.compare_path}: {subject.kit}'s energy on the driven arcs at {TYPICAL} "
                              f"is not above zero, so no energy ratio can be formed")
-    return Sheet(name, subject.kit, sheet_text(subject, size, figures, sources),
-                 plot(subject, typical.sweep, sources), size["sites"], size["area"], worst_rows,
+    return Sheet(name, subject.kit, function_text(name, subject.spec),
+                 sheet_text(subject, size, figures, sources, others), plot(subject, typical.sweep, sources),
+                 size["sites"], size["area"], worst_rows,
                  sum(ours for ours, _ in on_driven) / kit_energy)
 
 
 # Text of one datasheet
 
-def sheet_text(subject, size, figures, sources):
+def sheet_text(subject, size, figures, sources, others):
     name, kit, spec = subject.name, subject.kit, subject.spec
     corners = sources.corners
     points = spec_table.DATASHEET_POINTS
@@ -756,7 +870,7 @@ def sheet_text(subject, size, figures, sources):
 
     lines = [sources.header(name, kit), ""]
     lines += heading(name, "=")
-    lines += paragraph(f"{kind_of(name, spec)}. {described(spec)} Its nearest kit cell is {kit}.")
+    lines += paragraph(f"A {kind_of(name, spec)}. {described(spec)} Its nearest kit cell is {kit}.")
     lines += paragraph(bound_sentence(subject))
 
     lines += heading("Function", "-")
@@ -766,11 +880,32 @@ def sheet_text(subject, size, figures, sources):
                            "clock keeps running. The toggle limit, the hold floor and the figures of the TSPC "
                            "register paper come from the benches of the TSPC study in ``doc/benches.rst`` "
                            "(sections Toggle, Hold floor and Paper bench) and are not repeated here.")
+        lines += paragraph(
+            f"{name} is marked dont_use in the Liberty. It is placed by hand, as the prescaler places it, and "
+            f"never inferred by synthesis, because its inner nodes lose their state below its hold floor and a "
+            f"plain flop inferred onto it would fail at a slow or stopped clock. Synthesis maps a plain flop "
+            f"onto {join(others + ['a kit flop'], 'or')} instead.")
 
     lines += heading("Pins", "-")
     lines += pin_table(spec, figures, corners)
     for output in spec.three_state:
         lines += paragraph(f"The capacitance of {output} is taken with the driver off.")
+
+    lines += heading("Port order and footprint", "-")
+    lines += simple_table([["cell", "port order", "cell_footprint"]],
+                          [[cell, " ".join(ports), text or "not given"]
+                           for cell, ports, text in zip((name, kit), size["ports"], size["footprint"])])
+    lines += paragraph(f"Our port order is that of the .SUBCKT line of build/netlist/{name}.cdl, our schematic "
+                       f"netlist, and the kit cell's that of the kit's cdl/sg13g2_stdcell.cdl. The footprints "
+                       f"are the cell_footprint of each Liberty.")
+    if size["ports"][0] != size["ports"][1]:
+        lines += paragraph(f"The two port orders differ, so an instance wired by position (a SPICE or CDL "
+                           f"subcircuit call) must be rewired when {name} takes the place of {kit}.")
+    else:
+        lines += paragraph("The two port orders are the same.")
+    if size["footprint"][0] != size["footprint"][1]:
+        lines += paragraph(f"The footprints differ, so a tool that swaps cells by footprint will not exchange "
+                           f"{name} and {kit}.")
 
     lines += heading("Size", "-")
     lines += simple_table([["figure", name, kit]], [
@@ -803,6 +938,10 @@ def sheet_text(subject, size, figures, sources):
     if marks.used:
         lines += paragraph("Figures marked * lie between the grid points of the Liberty table they come from "
                            "and are interpolated bilinearly. All others are grid points.")
+    for output in spec.three_state:
+        lines += paragraph(f"Our load axis is the external load alone, the capacitor hung on {output}. "
+                           f"{output}'s own capacitance, given in the pin table, is part of the cell in "
+                           f"every run and is not added to the axis.")
     kit_output = figures[TYPICAL].kit_output
     if kit_output.attribute("three_state") is not None:
         pin = kit_output.name
@@ -1121,11 +1260,11 @@ def index_text(sheets, sources):
             note += ", misses"
         return f"{ratio_text(row.ratio)} ({note})"
 
-    header = [["cell", "kit cell", "sites", "area (um^2)"] + [f"driven, {corner.name}" for corner in corners]
-              + [f"energy, {TYPICAL}"]]
+    header = [["cell", "function", "kit cell", "sites", "area (um^2)"]
+              + [f"driven, {corner.name}" for corner in corners] + [f"energy, {TYPICAL}"]]
     rows = []
     for sheet in sheets:
-        rows.append([sheet.name, sheet.kit, f"{sheet.sites[0]} / {sheet.sites[1]}",
+        rows.append([sheet.name, sheet.function, sheet.kit, f"{sheet.sites[0]} / {sheet.sites[1]}",
                      f"{fixed(sheet.areas[0], 2)} / {fixed(sheet.areas[1], 2)}"]
                     + [worst_text(sheet.worst[corner.name]) for corner in corners]
                     + [ratio_text(sheet.energy_ratio)])

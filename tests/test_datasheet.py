@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -195,6 +196,22 @@ def outputs(build):
     return build / "doc" / "datasheets"
 
 
+def section(text, title):
+    """The lines of one section of a datasheet, up to the next heading of any level."""
+    lines = text.splitlines()
+    start = lines.index(title) + 2
+    for number in range(start, len(lines) - 1):
+        underline = lines[number + 1]
+        if underline and set(underline) <= set("=-~") and len(underline) == len(lines[number]):
+            return "\n".join(lines[start:number])
+    return "\n".join(lines[start:])
+
+
+def prose(text):
+    """A sheet's text with its paragraphs unwrapped."""
+    return " ".join(text.split())
+
+
 def test_every_drawn_cell_gets_a_datasheet_plot_and_index_row(tree):
     build = tree()
     written = datasheet.write(build=build)
@@ -207,7 +224,7 @@ def test_every_drawn_cell_gets_a_datasheet_plot_and_index_row(tree):
         assert "build/char/compare.json" in first
     index = (outputs(build) / "index.rst").read_text()
     for cell in OURS:
-        assert row(index, cell)[1] == datasheet.spec_table.kit_cells([cell])[cell]
+        assert datasheet.spec_table.kit_cells([cell])[cell] in row(index, cell)
     assert "recorded" in " ".join(row(index, "og_msdff_2"))
     assert "recorded" not in " ".join(row(index, "og_mux2_2"))
 
@@ -235,6 +252,67 @@ def test_the_datasheets_show_what_was_interpolated_and_how_the_kit_was_read(tree
     assert "Figures marked *" not in mux
     assert "load plus" not in mux
     assert "doc/benches.rst" not in mux
+
+
+def test_a_sheet_gives_both_port_orders_and_footprints(tree):
+    build = tree()
+    datasheet.write(build=build)
+    tbuf = (outputs(build) / "og_tbuf_4.rst").read_text()
+    table = section(tbuf, "Port order and footprint")
+    assert row(table, "og_tbuf_4") == ["og_tbuf_4", "A", "TE_B", "Z", "VDD", "VSS", "og_tbuf"]
+    assert row(table, "sg13g2_ebufn_4") == ["sg13g2_ebufn_4", "Z", "A", "TE_B", "VDD", "VSS", "ebufn"]
+    assert "The two port orders differ" in prose(table)
+    mux = section((outputs(build) / "og_mux2_2.rst").read_text(), "Port order and footprint")
+    assert row(mux, "og_mux2_2")[1:] == ["A0", "A1", "S", "X", "VDD", "VSS", "og_mux2"]
+    assert row(mux, "sg13g2_mux2_2")[1:] == ["X", "A0", "A1", "S", "VDD", "VSS", "mux2"]
+    tspc = section((outputs(build) / "og_tspc_dff_2.rst").read_text(), "Port order and footprint")
+    assert row(tspc, "sg13g2_dfrbpq_2")[1:] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS", "dfrbpq"]
+
+
+def test_equal_port_orders_are_not_flagged(tree):
+    build = tree()
+    netlist = build / "netlist" / "og_mux2_2.cdl"
+    text = netlist.read_text()
+    assert ".SUBCKT og_mux2_2 A0 A1 S X VDD VSS\n" in text
+    netlist.write_text(text.replace("og_mux2_2 A0 A1 S X VDD VSS\n", "og_mux2_2 X A0 A1 S VDD VSS\n"))
+    datasheet.write(["og_mux2_2"], build=build)
+    table = prose(section((outputs(build) / "og_mux2_2.rst").read_text(), "Port order and footprint"))
+    assert "The two port orders are the same." in table
+    assert "differ, so an instance" not in table
+
+
+def test_only_a_three_state_sheet_says_how_our_load_axis_counts_the_output(tree):
+    build = tree()
+    datasheet.write(build=build)
+    sentence = "Our load axis is the external load alone, the capacitor hung on Z."
+    assert sentence in prose((outputs(build) / "og_tbuf_4.rst").read_text())
+    assert "Z's own capacitance, given in the pin table, is part of the cell" in prose(
+        (outputs(build) / "og_tbuf_4.rst").read_text())
+    assert "Our load axis" not in prose((outputs(build) / "og_mux2_2.rst").read_text())
+
+
+def test_the_tspc_sheet_says_it_is_never_inferred(tree):
+    build = tree()
+    datasheet.write(build=build)
+    tspc = prose((outputs(build) / "og_tspc_dff_2.rst").read_text())
+    assert "og_tspc_dff_2 is marked dont_use in the Liberty." in tspc
+    assert "never inferred by synthesis" in tspc
+    assert "maps a plain flop onto og_msdff_2 or a kit flop instead" in tspc
+    assert "dont_use" not in (outputs(build) / "og_msdff_2.rst").read_text()
+
+
+def test_the_index_gives_each_cell_its_function(tree):
+    build = tree()
+    datasheet.write(build=build)
+    index = (outputs(build) / "index.rst").read_text()
+    assert row(index, "cell", "function", "kit", "cell")
+    expected = {"og_tspc_dff_2": "true single-phase clock (TSPC) D flip-flop, Q = D at rising CLK",
+                "og_msdff_2": "static master-slave D flip-flop, Q = D at rising CLK",
+                "og_mux2_2": "2:1 select, X = S ? A1 : A0",
+                "og_tbuf_4": "three-state driver, Z = A while TE_B is low"}
+    for cell, function in expected.items():
+        line = " ".join(row(index, cell))
+        assert line.startswith(f"{cell} {function} {datasheet.spec_table.kit_cells([cell])[cell]} ")
 
 
 def test_the_middle_point_quotes_the_kit_liberty(tree):
@@ -403,6 +481,21 @@ def liberty_without_arc(build):
                                              "timing_type : three_state_enable;"))
 
 
+def cdl_without_port(build):
+    path = build / "netlist" / "og_tbuf_4.cdl"
+    path.write_text(path.read_text().replace(".SUBCKT og_tbuf_4 A TE_B Z VDD VSS", ".SUBCKT og_tbuf_4 A Z VDD VSS"))
+
+
+def liberty_without_footprint(build):
+    path = build / "lib" / "ogee_slow_1p08V_125C.lib"
+    path.write_text(path.read_text().replace('cell_footprint : "og_mux2";', ""))
+
+
+def liberty_without_dont_use(build):
+    path = build / "lib" / "ogee_slow_1p08V_125C.lib"
+    path.write_text(re.sub(r"\n\s*dont_use : true;", "", path.read_text()))
+
+
 @pytest.mark.parametrize("damage, message", [
     (missing_compare, r"compare\.json: missing"),
     (missing_liberty, r"ogee_slow_1p08V_125C\.lib: Liberty file not found"),
@@ -411,6 +504,10 @@ def liberty_without_arc(build):
     (missing_extracted, r"sg13g2_ebufn_4\.spice: missing"),
     (liberty_without_cell, r"og_msdff_2: .*ogee_typ_1p20V_25C\.lib: no cell 'og_msdff_2'"),
     (liberty_without_arc, r"ogee_slow_1p08V_125C\.lib: og_tbuf_4 has no three_state_disable arc from TE_B to Z"),
+    (cdl_without_port, r"og_tbuf_4\.cdl: \.SUBCKT og_tbuf_4 lists A Z VDD VSS, while .*ogee_typ_1p20V_25C\.lib:\d+ "
+                       r"and the supplies give A TE_B VDD VSS Z"),
+    (liberty_without_footprint, r"ogee_slow_1p08V_125C\.lib:\d+: og_mux2_2 has no cell_footprint"),
+    (liberty_without_dont_use, r"ogee_slow_1p08V_125C\.lib: og_tspc_dff_2 is not marked dont_use"),
 ])
 def test_a_missing_or_incomplete_source_fails_and_leaves_the_files(tree, sentinel, damage, message):
     build = tree()
@@ -418,4 +515,51 @@ def test_a_missing_or_incomplete_source_fails_and_leaves_the_files(tree, sentine
     damage(build)
     with pytest.raises(OgeeError, match=message):
         datasheet.write(build=build)
+    unchanged(files)
+
+
+# the kit's CDL
+
+@pytest.fixture
+def kit_root(tmp_path):
+    """A PDK root of our own whose sg13g2_stdcell CDL can be damaged; its other views are the kit's."""
+    kit = pdk_root() / datasheet.KIT_VIEWS
+    views = tmp_path / "pdk" / datasheet.KIT_VIEWS
+    (views / "cdl").mkdir(parents=True)
+    for folder in ("lib", "lef"):
+        (views / folder).symlink_to(kit / folder)
+    shutil.copy(kit / "cdl" / "sg13g2_stdcell.cdl", views / "cdl")
+    return tmp_path / "pdk"
+
+
+def kit_cdl(root):
+    return root / datasheet.KIT_VIEWS / "cdl" / "sg13g2_stdcell.cdl"
+
+
+def edit_kit_cdl(old, new):
+    def change(root):
+        path = kit_cdl(root)
+        text = path.read_text()
+        assert text.count(old) == 1, old
+        path.write_text(text.replace(old, new))
+    return change
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda root: kit_cdl(root).unlink(), r"missing netlist .*sg13g2_stdcell\.cdl"),
+    (edit_kit_cdl(".SUBCKT sg13g2_ebufn_4 ", ".SUBCKT sg13g2_ebufn_8 "),
+     r"sg13g2_stdcell\.cdl: no \.SUBCKT sg13g2_ebufn_4"),
+    (edit_kit_cdl(".SUBCKT sg13g2_mux2_2 X A0 A1 S VDD VSS", ".SUBCKT sg13g2_mux2_2 X A0 A1 VDD VSS"),
+     r"sg13g2_stdcell\.cdl: \.SUBCKT sg13g2_mux2_2 lists X A0 A1 VDD VSS, while .*sg13g2_stdcell_typ_1p20V_25C\.lib:"
+     r"\d+ and the supplies give A0 A1 S VDD VSS X"),
+    (edit_kit_cdl(".SUBCKT sg13g2_dfrbpq_2 Q CLK D RESET_B VDD VSS", ".SUBCKT"),
+     r"sg13g2_stdcell\.cdl:\d+: \.SUBCKT without a name"),
+])
+def test_a_missing_or_garbled_kit_cdl_fails_in_one_line(tree, kit_root, sentinel, damage, message):
+    build = tree()
+    files = earlier(sentinel, build)
+    damage(kit_root)
+    with pytest.raises(OgeeError, match=message) as failure:
+        datasheet.write(build=build, pdk_root=kit_root)
+    assert "\n" not in str(failure.value)
     unchanged(files)

@@ -19,3 +19,6 @@ export ADDITIONAL_GDS = $(wildcard $(OGEE)/build/gds/og_*.gds)
 export DIE_AREA = 0 0 120 120
 export CORE_AREA = 20 20 100 100
 export PLACE_DENSITY = 0.5
+
+# the TSPC cells are dynamic and placed by hand, never inferred
+export DONT_USE_CELLS += og_tspc_*

@@ -20,14 +20,14 @@ Everything not built yet, and every figure not met yet, is listed in `signoff/pe
 
 ## Setting up
 
-The machine needs on PATH the tools of the flow (xschem, KLayout, Magic, Netgen and ngspice), the sign-off command `signoff`, which the project needs and does not ship, `make`, `patch`, and Python 3.11 with pip. The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). Then, from the project's root:
+The machine needs on PATH the tools of the flow (xschem, KLayout, Magic, Netgen and ngspice), the sign-off command `signoff`, which the project needs and does not ship, `make`, `patch`, Yosys with `yosys-abc` (the tests synthesise through our Liberty), and Python 3.11 with its `venv` module. The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). Using the cells in an OpenROAD flow also needs OpenROAD-flow-scripts under `FLOW_HOME`, with its `openroad` and OpenSTA's `sta`. Then, from the project's root:
 
 ```sh
 make library    # netlists, layouts, LEF, then Liberty and Verilog from ogee char, into build/
 make test       # pytest, the build, then `signoff run signoff/ogee.toml` whole, then signoff/pending
 ```
 
-The Makefile sets `PDK=ihp-sg13g2` itself, and installs the Python package with its pinned dependencies (`python3 -m pip install -e '.[test]'`) into the environment of `python3` when the package or a dependency is missing there, or when `pyproject.toml` has changed since the stamp `build/.installed`. `make install` does only that step. Another interpreter is taken with `make PYTHON=...`.
+The Makefile sets `PDK=ihp-sg13g2` itself, and keeps the project's Python in its own virtual environment `.venv` (ignored by git). It makes `.venv` with `python3 -m venv` and installs the package with its pinned dependencies there (`.venv/bin/python -m pip install -e '.[test]'`) when the environment, the package or a dependency is missing, or when `pyproject.toml` has changed since the stamp `.venv/.installed`. Nothing is installed into the interpreter that started it. `make install` does only that step, and `make PYTHON=...` makes the environment from another interpreter. The `ogee` commands below are run as `.venv/bin/ogee`, or as `ogee` after `. .venv/bin/activate`, and the benches of `signoff/ogee.toml` call `.venv/bin/python`.
 
 `make test` fails when `signoff` fails. Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -47,7 +47,7 @@ xschem needs a `.xschem` folder under HOME, and `ogee netlist` creates it when i
 | `ogee datasheet [CELL ...]` | datasheets of the drawn cells against their nearest kit cells, with a delay plot each and an index, in `build/doc/datasheets/` |
 | `ogee sizing sweep\|candidates\|report [--keep]` | the sizing study of og_tspc_dff_2: the schematic sweep, the drawn and extracted candidates on the benches, and `doc/tspc_sizing.rst` from the kept results (see Sizing) |
 | `ogee drawn` | lists the cells whose schematic and generator both exist |
-| `make install` | the Python package with its pinned dependencies, when missing or older than `pyproject.toml` (every target below runs it first) |
+| `make install` | `.venv` with the Python package and its pinned dependencies, when missing or older than `pyproject.toml` (every target below runs it first) |
 | `make cells` | netlists, layouts and LEF only, without characterisation |
 | `make views` | copies the built LEF, Liberty, Verilog and datasheets into the committed `lef/`, `lib/`, `verilog/` and `doc/datasheets/` (never run by CI) |
 
@@ -74,9 +74,27 @@ export ADDITIONAL_LIBS = $(OGEE)/lib/ogee_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(OGEE)/lib/ogee_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(OGEE)/lib/ogee_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(wildcard $(OGEE)/build/gds/og_*.gds)
+export DONT_USE_CELLS += og_tspc_*
 ```
 
-`doc/orfs_example/` is a whole design with this fragment, one instance of each drawn cell. On 20 December 2026 `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/doc/orfs_example/config.mk WORK_HOME=$PWD/build/orfs_example` took it through the stock flow to a merged GDS in 53 s on this machine, with the four og_ masters in the final netlist and in the GDS. That run was not put through signoff's DRC or LVS, and CI does not run it.
+The TSPC flops are placed by hand and never inferred. Their inner nodes are dynamic and lose their state below the hold floor (44.3 kHz for og_tspc_dff_2 at typ, and 15.7 MHz at our own mos_ff, 1.32 V, 125 C point, in the signoff run of 20 December 2026 after the sizing study), so a plain `always @(posedge clk)` flop mapped onto one would fail at a slow or stopped clock. Each carries `dont_use : true` in both Liberty files, and the fragment lists them in `DONT_USE_CELLS` as well. A plain flop without reset then maps onto og_msdff_2 or a kit flop, while a TSPC flop is still used where the netlist instantiates it, as the prescaler does.
+
+`doc/orfs_example/` is a whole design with this fragment. It instantiates one of each drawn cell, and adds a select expression and a plain flop for synthesis to map through our Liberty and the kit's. It is taken through the stock flow, and then timed at each of our two corners on its final netlist and parasitics by `doc/orfs_example/sta_corner.tcl`, because the flow itself times and repairs at typ only:
+
+```sh
+make -C $FLOW_HOME DESIGN_CONFIG=$PWD/doc/orfs_example/config.mk WORK_HOME=$PWD/build/orfs_example NUM_CORES=2
+CORNER=slow sta -no_splash -exit doc/orfs_example/sta_corner.tcl
+CORNER=typ sta -no_splash -exit doc/orfs_example/sta_corner.tcl
+```
+
+The script reads the kit's Liberty from `$PDK_ROOT` and ours from `lib/`, and takes other paths from `WORK_HOME`, `NETLIST`, `SPEF` and `SDC` in the environment. It stops with a message when a file is missing or the design is empty. On 20 December 2026 the flow took the example to a merged GDS in 57 s on this machine. Synthesis mapped the select onto sg13g2_mux2_1 and the plain flop onto og_msdff_2, while og_tspc_dff_2 stayed where the netlist places it, and all four og_ masters are in the final netlist and in the GDS. The script then gave these slacks at a 2 ns clock:
+
+| corner | worst setup slack | worst hold slack |
+|---|---|---|
+| typ | 1.245 ns | 0.073 ns |
+| slow | 0.914 ns | -0.010 ns |
+
+The hold miss at slow is the path from the input `d` through the input buffer to D of og_tspc_dff_2, which the flow's hold repair at typ does not see. A design that uses the cells must time the slow corner in the same way, or repair hold with a margin. The flow's own copy of the kit's Liberty is an older revision than the one under `$PDK_ROOT`, and gives -0.008 ns there. None of these runs was put through signoff's DRC or LVS, and CI does not run the example.
 
 Each cell's `cell_footprint` is its name without the drive (`og_mux2` for og_mux2_2), so a resizer that swaps by footprint can trade drives of one og_ cell but never an og_ cell for a kit cell.
 

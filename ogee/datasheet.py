@@ -676,8 +676,8 @@ def interface(circuits, figures):
 
 
 def never_inferred(subject, figures, sources):
-    """The other flops of our Liberty that synthesis may use; a TSPC cell itself must be marked
-    dont_use in every corner."""
+    """The other flops of our Liberty that synthesis may use; a dynamic cell itself must be marked
+    dont_use in every corner, as ogee char writes it."""
     for figure in figures.values():
         if figure.cell.attribute("dont_use", "").lower() != "true":
             raise DatasheetError(f"{figure.library.source}: {subject.name} is not marked dont_use, which a "
@@ -841,7 +841,7 @@ def make_sheet(name, sources):
     circuits = netlists(subject, sources)
     size = sizes(subject, sources, circuits)
     size.update(interface(circuits, figures))
-    others = never_inferred(subject, figures, sources) if name.startswith("og_tspc") else None
+    others = never_inferred(subject, figures, sources) if subject.spec.dynamic else None
 
     worst_rows = {}
     for corner_name, figure in figures.items():
@@ -875,7 +875,7 @@ def sheet_text(subject, size, figures, sources, others):
 
     lines += heading("Function", "-")
     lines += truth_table(spec)
-    if name.startswith("og_tspc"):
+    if spec.dynamic:
         lines += paragraph("The inner nodes of a TSPC flop are dynamic and hold their charge only while the "
                            "clock keeps running. The toggle limit, the hold floor and the figures of the TSPC "
                            "register paper come from the benches of the TSPC study in ``doc/benches.rst`` "

@@ -9,7 +9,7 @@ T {S inverter} -40 -440 0 0 0.3 0.3 {}
 T {A0 tri-state, on while S is low} 220 -440 0 0 0.3 0.3 {}
 T {A1 tri-state, on while S is high} 560 -440 0 0 0.3 0.3 {}
 T {output inverter} 900 -440 0 0 0.3 0.3 {}
-T {Select devices are 0.84u/0.50u so the layout channel holds four Metal1 levels} -160 240 0 0 0.25 0.25 {}
+T {Widths chosen by the select and driver study (doc/select_driver_study.rst)} -160 240 0 0 0.25 0.25 {}
 N -60 -300 -20 -300 {lab=S}
 N 20 -300 60 -300 {lab=VDD}
 N 20 -330 20 -350 {lab=VDD}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 -150 0 1 {name=l7 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 20 -50 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -340 0 0 {name=MP2
 l=0.13u
-w=0.84u
+w=1.24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -105,7 +105,7 @@ C {lab_pin.sym} 360 -340 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -390 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -240 0 0 {name=MP3
 l=0.13u
-w=0.84u
+w=1.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -117,7 +117,7 @@ C {lab_pin.sym} 320 -190 0 1 {name=l14 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 350 -290 0 1 {name=l15 sig_type=std_logic lab=p0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MN2
 l=0.13u
-w=0.50u
+w=0.90u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,7 +128,7 @@ C {lab_pin.sym} 360 -100 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -150 0 1 {name=l18 sig_type=std_logic lab=XB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN3
 l=0.13u
-w=0.50u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,7 +140,7 @@ C {lab_pin.sym} 320 50 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 350 -50 0 1 {name=l22 sig_type=std_logic lab=n0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -340 0 0 {name=MP4
 l=0.13u
-w=0.84u
+w=1.24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -151,7 +151,7 @@ C {lab_pin.sym} 700 -340 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -390 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MP5
 l=0.13u
-w=0.84u
+w=1.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,7 +163,7 @@ C {lab_pin.sym} 660 -190 0 1 {name=l28 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 690 -290 0 1 {name=l29 sig_type=std_logic lab=p1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -100 0 0 {name=MN4
 l=0.13u
-w=0.50u
+w=0.90u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -174,7 +174,7 @@ C {lab_pin.sym} 700 -100 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 -150 0 1 {name=l32 sig_type=std_logic lab=XB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MN5
 l=0.13u
-w=0.50u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -186,7 +186,7 @@ C {lab_pin.sym} 660 50 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 690 -50 0 1 {name=l36 sig_type=std_logic lab=n1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=MP6
 l=0.13u
-w=2.24u
+w=2.48u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -198,7 +198,7 @@ C {lab_pin.sym} 980 -350 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -250 0 1 {name=l40 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 0 {name=MN6
 l=0.13u
-w=1.48u
+w=1.92u
 ng=2
 m=1
 model=sg13_lv_nmos

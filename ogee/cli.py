@@ -97,6 +97,16 @@ def _sizing(args):
     return sizing.main(args.step, args.jobs)
 
 
+def _select_driver(args):
+    from ogee import select_driver, select_driver_report
+    if args.step == "report":
+        if args.keep:
+            select_driver_report.keep()
+        print(f"ogee select-driver: {select_driver_report.write()}")
+        return 0
+    return select_driver.main(args.step, args.jobs)
+
+
 def _block(args):
     if args.step == "check":
         from ogee.block import check
@@ -170,6 +180,14 @@ def main(argv=None):
     command.add_argument("--keep", action="store_true",
                          help="report: first copy build/tspc_sizing's results into doc/")
     command.set_defaults(run=_sizing)
+
+    command = commands.add_parser("select-driver", help="study of og_tbuf_4 and og_mux2_2 against the kit: run, "
+                                                        "report")
+    command.add_argument("step", choices=("run", "report"))
+    command.add_argument("--jobs", type=int, default=6, help="versus_kit decks run at a time (default 6)")
+    command.add_argument("--keep", action="store_true",
+                         help="report: first copy build/select_driver's results into doc/")
+    command.set_defaults(run=_select_driver)
 
     command = commands.add_parser("block", help="the prescaler through Yosys and OpenROAD into build/block, "
                                                 "or its checks")

@@ -27,22 +27,24 @@ def region(canvas, name):
     return db.Region(canvas.cell.begin_shapes_rec(index))
 
 
-# select widths at each limit of the channel, and one grid step past it
-@pytest.mark.parametrize("name, width, message", [
-    ("SELECT_NMOS", 0.52, None),
-    ("SELECT_NMOS", 0.525, "four channel levels"),
-    ("SELECT_PMOS", 0.86, None),
-    ("SELECT_PMOS", 0.865, "four channel levels"),
-    ("SELECT_PMOS", 0.755, None),
-    ("SELECT_PMOS", 0.75, "runs into the SB level"),
+# widths at each limit of the row and the channel, and one grid step past it
+@pytest.mark.parametrize("widths, message", [
+    ({"data_pmos": 0.69}, None),
+    ({"data_pmos": 0.685}, "no room for its XB contact"),
+    ({"data_nmos": 0.96}, None),
+    ({"data_nmos": 0.965}, "reaches above"),
+    ({"select_pmos": 1.24}, None),
+    ({"select_pmos": 1.245}, "reaches below"),
+    ({"output_pmos": 3.0, "output_nmos": 2.0, "output_fingers": 3}, None),
+    ({"output_pmos": 3.0, "output_nmos": 2.0, "output_fingers": 4}, "more than 11 sites"),
 ])
-def test_select_widths_against_the_channel(monkeypatch, name, width, message):
-    monkeypatch.setattr(mux, name, width)
+def test_widths_against_the_row_and_the_channel(widths, message):
+    sizes = mux.MuxSizes(**widths)
     if message is None:
-        assert sorted(mux.og_mux2_2().pins) == sorted(CELLS[CELL].ports)
+        assert sorted(mux.mux2("og_mux_test", sizes).pins) == sorted(CELLS[CELL].ports)
     else:
         with pytest.raises(kernel.LayoutError, match=message):
-            mux.og_mux2_2()
+            mux.mux2("og_mux_test", sizes)
 
 
 def test_planted_fault_swaps_only_the_input_labels(tmp_path):

@@ -553,16 +553,16 @@ def place_slots(deck, pair, pin, side, wave, end, load=LOAD, pinned=None):
         if way == "bare":
             deck.probe(f"i({source_name(tag(role, way), pin)})")
 
-def data_deck(point, pair, driver, pin, output, side, folder):
+def data_deck(point, pair, driver, pin, output, side, folder, load=LOAD):
     """A data arc under one side state: the pin rises, then falls, in one transient."""
     vdd = point.vdd
     full = ramp(SLEW)
     start = 0.1e-9
-    window = full + settle(LOAD)
+    window = full + settle(load)
     second = start + window
     end = second + window
     deck = Deck(point, driver)
-    place_slots(deck, pair, pin, side, points(0.0, [(start, vdd), (second, 0.0)], end, full), end)
+    place_slots(deck, pair, pin, side, points(0.0, [(start, vdd), (second, 0.0)], end, full), end, load)
     for role, way in SLOTS:
         deck.probe(f"v({node(tag(role, way), output)})")
     state = condition(side)
@@ -585,19 +585,19 @@ def data_deck(point, pair, driver, pin, output, side, folder):
     return result
 
 
-def enable_deck(point, pair, driver, output, side, folder):
+def enable_deck(point, pair, driver, output, side, folder, load=LOAD):
     """The enable pin falls with Z held at the other rail until just before, for one data state."""
     vdd = point.vdd
     pin = enable_pin(pair.ours, output)
     value = pair.ours.function[output](side)
     full = ramp(SLEW)
     enable_at = 0.7e-9
-    end = enable_at + full + settle(LOAD)
+    end = enable_at + full + settle(load)
     for role in ROLES:
         if pair.spec(role).function[output](side) != value:
             raise BenchError(f"{pair.spec(role).name}: {output} is not {int(value)} when {condition(side)}")
     deck = Deck(point, driver)
-    place_slots(deck, pair, pin, side, points(vdd, [(enable_at, 0.0)], end, full), end)
+    place_slots(deck, pair, pin, side, points(vdd, [(enable_at, 0.0)], end, full), end, load)
     for role, way in SLOTS:
         deck.hold(tag(role, way), output, 0.0 if value else vdd, enable_at, end)
         deck.probe(f"v({node(tag(role, way), output)})")
@@ -858,8 +858,9 @@ def constraints(point, pair, driver, folder, report=None, which=SEARCHES):
 
 # the whole bench
 
-def tasks(point, pairs, driver, folder):
-    """(label, pair name, job) of every run; the searches come first, because they are the longest."""
+def tasks(point, pairs, driver, folder, load=LOAD):
+    """(label, pair name, job) of every run; the searches come first, because they are the longest.
+    A load other than the comparison point's applies to the data, enable and disable decks."""
     folder = Path(folder)
     found = []
     for pair in pairs:
@@ -878,7 +879,7 @@ def tasks(point, pairs, driver, folder):
                 found.append((f"{name} {pin} to {output} when {condition(side)}", name,
                               lambda pair=pair, pin=pin, output=output, side=side, place=place:
                               data_deck(point, pair, driver, pin, output, side,
-                                        place / f"delay_{pin}_{side_name(side)}")))
+                                        place / f"delay_{pin}_{side_name(side)}", load)))
         for output in pair.ours.three_state:
             pin = enable_pin(pair.ours, output)
             data = [other for other in pair.ours.inputs if other != pin]
@@ -886,7 +887,8 @@ def tasks(point, pairs, driver, folder):
                 for kind, job in (("enable", enable_deck), ("disable", disable_deck)):
                     found.append((f"{name} {pin} {kind}s {output} when {condition(side)}", name,
                                   lambda pair=pair, output=output, side=side, place=place, job=job, kind=kind:
-                                  job(point, pair, driver, output, side, place / f"{kind}_{side_name(side)}")))
+                                  job(point, pair, driver, output, side, place / f"{kind}_{side_name(side)}",
+                                      load)))
     return found
 
 

@@ -79,7 +79,7 @@ C {lab_pin.sym} 60 -150 0 1 {name=l3 sig_type=std_logic lab=TE}
 C {ipin.sym} -160 -150 0 0 {name=p1 lab=TE_B}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MP2
 l=0.13u
-w=1.24u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -87,7 +87,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MN2
 l=0.13u
-w=0.96u
+w=0.80u
 ng=1
 m=1
 model=sg13_lv_nmos

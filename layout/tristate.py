@@ -11,8 +11,8 @@ from layout.kernel import (GRID, NMOS_BOTTOM, PMOS_TOP, SIDE_MARGIN, Canvas, Lay
 # Device widths in um, as in the schematic
 ENABLE_INVERTER_PMOS = 0.64     # TE_B to TE
 ENABLE_INVERTER_NMOS = 0.42
-DATA_INVERTER_PMOS = 1.24       # A to AN, widened by the select and driver study
-DATA_INVERTER_NMOS = 0.96
+DATA_INVERTER_PMOS = 1.12       # A to AN
+DATA_INVERTER_NMOS = 0.80       # widened by the select and driver study
 STACK_PMOS = 4.48               # each of the two series devices, all fingers
 STACK_NMOS = 2.96
 STACK_FINGERS = 4

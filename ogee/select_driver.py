@@ -113,12 +113,34 @@ class Family:
     ports: tuple
     sites: int
     inputs: tuple
+    width_row: str
 
 
 FAMILIES = {
-    "driver": Family("og_tbuf_4", "sg13g2_ebufn_4", ("A", "TE_B", "Z", "VDD", "VSS"), 15, ("A", "TE_B")),
-    "select": Family("og_mux2_2", "sg13g2_mux2_2", ("A0", "A1", "S", "X", "VDD", "VSS"), 11, ("A0", "A1", "S")),
+    "driver": Family("og_tbuf_4", "sg13g2_ebufn_4", ("A", "TE_B", "Z", "VDD", "VSS"), 15, ("A", "TE_B"),
+                     "width_tbuf"),
+    "select": Family("og_mux2_2", "sg13g2_mux2_2", ("A0", "A1", "S", "X", "VDD", "VSS"), 11, ("A0", "A1", "S"),
+                     "width_mux2"),
 }
+CONFIG = ROOT / "signoff" / "ogee.toml"
+
+
+def width_limit(family, config=CONFIG):
+    """The largest layout bounding box in um that the family's width row of the sign-off
+    configuration allows. The box includes the NWell past the cell's sides, as signoff measures it."""
+    import tomllib
+
+    name = FAMILIES[family].width_row
+    try:
+        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    except FileNotFoundError:
+        raise StudyError(f"{config}: missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{config}: {error}") from None
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise StudyError(f"{config}: no single [[spec]] row {name} with a max")
+    return float(found[0]["max"])
 FORMS = {
     "stacked": Form("driver", "stacked", tristate.StackedSizes, tristate.stacked_driver, stacked_devices, "st"),
     "split": Form("driver", "split", tristate.SplitSizes, tristate.split_driver, split_devices, "sp"),
@@ -164,9 +186,12 @@ BEFORE = {
 def driver_grid():
     """Stacked: the cell before the study and a wider A inverter. Split: both output widths with the
     predriver sweep, and one with its predrivers cut towards the bound on A's capacitance."""
-    found = [("stacked", _sizes("stacked", **BEFORE["stacked"]), "og_tbuf_4 before the study"),
-             ("stacked", _sizes("stacked", **{**BEFORE["stacked"], "data_pmos": 1.24, "data_nmos": 0.96}),
-              "wider A inverter")]
+    found = [("stacked", _sizes("stacked", **BEFORE["stacked"]), "og_tbuf_4 before the study")]
+    for data_nmos in (0.80, 0.86):
+        found.append(("stacked", _sizes("stacked", **{**BEFORE["stacked"], "data_nmos": data_nmos}),
+                      "wider A inverter NMOS"))
+    found.append(("stacked", _sizes("stacked", **{**BEFORE["stacked"], "data_pmos": 1.24, "data_nmos": 0.96}),
+                  "wider A inverter"))
     for output_pmos, output_nmos, fingers in ((4.48, 2.96, 4), (2.24, 1.48, 2)):
         for nand_nmos in (0.74, 0.96):
             for nor_pmos in (0.84, 1.12):
@@ -210,6 +235,7 @@ class Candidate:
     drawable: str = ""
     width_sites: int = 0
     figures: dict = None
+    width_um: float = 0.0
 
     @property
     def family(self):
@@ -244,6 +270,7 @@ def draw(candidate, folder=DRAWN):
         return candidate
     boundary = canvas.cell.dbbox_per_layer(canvas.layer("prBoundary.boundary"))
     candidate.width_sites = round(boundary.width() / SITE_WIDTH)
+    candidate.width_um = round(canvas.cell.dbbox().width(), 3)
     if candidate.width_sites > FAMILIES[candidate.family].sites:
         raise StudyError(f"{name}: the generator drew {candidate.width_sites} sites, more than "
                          f"{FAMILIES[candidate.family].sites}")
@@ -559,7 +586,8 @@ def run_study(families=("driver", "select"), jobs=JOBS, out=RESULTS, report=None
 def write(path, candidates, kit_figures):
     data = {"kit": kit_figures, "candidates": [
         {"form": candidate.form, "sizes": asdict(candidate.sizes), "why": candidate.why,
-         "drawable": candidate.drawable, "width_sites": candidate.width_sites, "figures": candidate.figures or {}}
+         "drawable": candidate.drawable, "width_sites": candidate.width_sites, "width_um": candidate.width_um,
+         "figures": candidate.figures or {}}
         for candidate in candidates]}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
@@ -583,7 +611,7 @@ def read(path):
                 raise StudyError(f"{path}: unknown form {form!r}")
             sizes = FORMS[form].sizes(**entry["sizes"])
             candidates.append(Candidate(form, sizes, str(entry["why"]), str(entry["drawable"]),
-                                        int(entry["width_sites"]), dict(entry["figures"])))
+                                        int(entry["width_sites"]), dict(entry["figures"]), float(entry["width_um"])))
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise StudyError(f"{path}: garbled ({error!r})") from None
     if not candidates:
@@ -593,12 +621,13 @@ def read(path):
 
 # the pick
 
-def verdict(candidate):
-    """Why a measured candidate cannot be picked, or an empty list when it can."""
+def verdict(candidate, widest):
+    """Why a measured candidate cannot be picked, or an empty list when it can. `widest` is the
+    largest bounding box in um that the family's width row allows."""
     family = FAMILIES[candidate.family]
     reasons = []
-    if candidate.width_sites > family.sites:
-        reasons.append(f"{candidate.width_sites} sites, more than {family.sites}")
+    if candidate.width_um > widest:
+        reasons.append(f"a bounding box of {candidate.width_um:g} um, over the {family.width_row} row's {widest:g} um")
     for corner in CORNERS:
         ratio = candidate.figure(f"{corner}_{load_name(LOADS[0])}_data_ratio")
         if not ratio < RATIO_LIMIT:
@@ -621,15 +650,17 @@ def speed(candidate):
     return max(candidate.figure(f"{corner}_{load_name(LOADS[0])}_data_ratio") for corner in CORNERS)
 
 
-def pick(candidates, family):
+def pick(candidates, family, widest=None):
     """The fastest candidate of a family that may be picked, and every candidate's reasons against.
-    Ties go to the candidate listed first."""
+    Ties go to the candidate listed first. `widest` defaults to the width row's limit."""
     members = [candidate for candidate in candidates if candidate.family == family]
     if not members:
         raise StudyError(f"no {family} candidates")
+    widest = width_limit(family) if widest is None else widest
     reasons = {}
     for candidate in members:
-        reasons[candidate.name] = [f"not drawable: {candidate.drawable}"] if candidate.drawable else verdict(candidate)
+        reasons[candidate.name] = ([f"not drawable: {candidate.drawable}"] if candidate.drawable
+                                   else verdict(candidate, widest))
     eligible = [(speed(candidate), index, candidate) for index, candidate in enumerate(members)
                 if not reasons[candidate.name]]
     chosen = min(eligible, key=lambda item: item[:2])[2] if eligible else None

@@ -1,10 +1,12 @@
 """doc/select_driver_study.rst from the study's kept results."""
 
 import json
+import math
 import shutil
 from datetime import datetime, timezone
 from pathlib import Path
 
+from layout import template
 from ogee import select_driver as study
 from ogee.cells import ROOT
 from ogee.sizing_report import _commit, _reflow, _simple
@@ -20,6 +22,8 @@ SIZE_NAMES = {
              "output_pmos", "output_nmos"),
 }
 COMPARISON, LAST = (study.load_name(load) for load in study.LOADS)
+# the loads as prose gives them
+SPOKEN = {COMPARISON: "46.8 fF", LAST: "129.6 fF"}
 
 
 def keep(results=study.RESULTS):
@@ -73,9 +77,10 @@ def _family(candidates, kit, family):
     number = {candidate.name: str(index + 1) for index, candidate in enumerate(members)}
     lines = []
 
-    lines += _simple(["#", "form", "widths, um", "sites", "drawn as"],
+    lines += _simple(["#", "form", "widths, um", "sites", "box, um", "drawn as"],
                      [[number[candidate.name], candidate.form, _widths(candidate),
-                       str(candidate.width_sites) if not candidate.drawable else "-", candidate.why]
+                       str(candidate.width_sites) if not candidate.drawable else "-",
+                       f"{candidate.width_um:.2f}" if not candidate.drawable else "-", candidate.why]
                       for candidate in members])
     refused = [candidate for candidate in members if candidate.drawable]
     for candidate in refused:
@@ -97,7 +102,7 @@ def _family(candidates, kit, family):
         rows.append([kit_name, *[f"{max(first.figure(f'typ_{COMPARISON}_{pin}_{edge}_kit_ps') for pin in data_pins):.1f}"
                                  for edge in ("rise", "fall")], *["1"] * 6])
     lines += [f"Driven delays. The first two columns are the slower of {' and '.join(data_pins)} to the output at "
-              f"typ and {COMPARISON}, in ps, by output edge. The ratios are ours over the kit cell's on the same "
+              f"typ and {SPOKEN[COMPARISON]}, in ps, by output edge. The ratios are ours over the kit cell's on the same "
               f"decks, the worst over the data arcs at each corner and load, and the last two the worst over the "
               f"{other} arcs, which are recorded and carry no bound.", ""]
     lines += _simple(["#", "rise ps", "fall ps", f"typ {COMPARISON}", f"slow {COMPARISON}", f"typ {LAST}",
@@ -134,7 +139,7 @@ def _family(candidates, kit, family):
         header.append("conduction %")
     text = (f"Pins and power. Each input's capacitance is given over the kit pin's (the kit row gives its own "
             f"in fF), all at typ. Leakage is the mean over the input states, and the energy is the internal "
-            f"energy of a {study.FAMILIES[family].inputs[0]} edge at 96.6 ps and 46.8 fF, from the "
+            f"energy of an edge on {study.FAMILIES[family].inputs[0]} at 96.6 ps and 46.8 fF, from the "
             f"characterisation engine.")
     if family == "driver":
         text += (f" Z's capacitance is taken with the driver off. The last column is the largest current that "
@@ -144,19 +149,33 @@ def _family(candidates, kit, family):
     lines += [text, ""]
     lines += _simple(header, rows)
 
-    lines += ["A candidate may be picked when its driven data ratio is below "
-              f"{study.RATIO_LIMIT:g} at typ and at slow at {COMPARISON}, every input pin's capacitance is within "
-              f"{study.CAP_LIMIT:g} times the kit pin's, it is no wider than the kit cell's "
-              f"{study.FAMILIES[family].sites} sites"
-              + (", and no output device conducts where it must be off" if family == "driver" else "")
-              + ". Of those, the pick has the smallest ratio at the worse corner.", ""]
+    widest = study.width_limit(family)
+    conditions = [f"its driven data ratio is below {study.RATIO_LIMIT:g} at typ and at slow at {SPOKEN[COMPARISON]}",
+                  f"every input pin's capacitance is within {study.CAP_LIMIT:g} times the kit pin's",
+                  f"its layout's bounding box is within the {study.FAMILIES[family].width_row} row's {widest:g} um"]
+    if family == "driver":
+        conditions.append("no output device conducts where it must be off")
+    lines += [f"A candidate may be picked when {', '.join(conditions[:-1])} and {conditions[-1]}. Of those, the pick "
+              "has the smallest ratio at the worse corner. The bounding box, as signoff measures a cell's width, "
+              f"includes the NWell {template.NWELL_OVERHANG:g} um past each side, so the row allows "
+              f"{math.floor((widest - 2 * template.NWELL_OVERHANG) / template.SITE_WIDTH + 1e-9)} sites, where "
+              f"the kit cell has {study.FAMILIES[family].sites}.", ""]
     lines += [f"* {number[candidate.name]}: {_status(candidate, chosen, reasons)}" for candidate in members]
     lines.append("")
     if chosen is None:
         lines += [f"No candidate may be picked, so {cell} keeps today's widths and stands in signoff/pending.", ""]
     else:
         lines += [f"{cell} becomes candidate {number[chosen.name]} ({chosen.form}, {_widths(chosen)} um), whose "
-                  f"worse driven data ratio is {study.speed(chosen):.3f} at {COMPARISON}.", ""]
+                  f"worse driven data ratio is {study.speed(chosen):.3f} at {SPOKEN[COMPARISON]}.", ""]
+    split = [candidate for candidate in measured if candidate.form == "split"]
+    if split:
+        caps = [candidate.figure(f"{corner}_A_cap_ratio") for candidate in split for corner in study.CORNERS]
+        best = {load: min(max(candidate.figure(f"{corner}_{load}_data_ratio") for corner in study.CORNERS)
+                          for candidate in split) for load in (COMPARISON, LAST)}
+        lines += [f"The split candidates' A pins, each on two devices of the NAND and two of the NOR, are "
+                  f"{min(caps):.2f} to {max(caps):.2f} times the kit's. Their best worse-corner ratios are "
+                  f"{best[COMPARISON]:.3f} at {SPOKEN[COMPARISON]} and {best[LAST]:.3f} at {SPOKEN[LAST]}, so the "
+                  "split output stage pays off only on the heavier load.", ""]
     return lines
 
 
@@ -180,7 +199,7 @@ def write(out=REPORT, results=study.KEPT, runs=RUNS):
         "Every candidate is drawn by the cell's own generator under a name of its own, passes signoff's drc",
         "and lvs, and is extracted by `signoff extract`. The versus_kit bench's decks then run it beside",
         "its kit cell, each input driven by a kit sg13g2_buf_2 from a 96.6 ps ramp, at typ and slow and at",
-        f"{COMPARISON} and {LAST}. `ogee select-driver run` measures the candidates and `ogee select-driver",
+        f"{SPOKEN[COMPARISON]} and {SPOKEN[LAST]}. `ogee select-driver run` measures the candidates and `ogee select-driver",
         "report` keeps the results in doc/ and writes this page.",
         "",
         f"Study run of {_run(runs)}.",

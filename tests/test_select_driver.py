@@ -24,14 +24,18 @@ def figures(family, typ=0.9, slow=0.9, caps=None, conduction=1.0, share=1e-5):
     return found
 
 
-def driver(typ=0.9, slow=0.9, sites=15, **options):
+# the width rows' limits in signoff/ogee.toml
+WIDEST = {"driver": 7.2, "select": 5.28}
+
+
+def driver(typ=0.9, slow=0.9, width=7.2, **options):
     sizes = study.FORMS["stacked"].sizes(data_pmos=round(0.5 + typ + slow, 2))
-    return study.Candidate("stacked", sizes, "test", "", sites, figures("driver", typ, slow, **options))
+    return study.Candidate("stacked", sizes, "test", "", 14, figures("driver", typ, slow, **options), width)
 
 
-def select(typ=0.9, slow=0.9, sites=11, **options):
+def select(typ=0.9, slow=0.9, width=5.28, **options):
     sizes = study.FORMS["mux2"].sizes(data_pmos=round(0.5 + typ + slow, 2))
-    return study.Candidate("mux2", sizes, "test", "", sites, figures("select", typ, slow, **options))
+    return study.Candidate("mux2", sizes, "test", "", 10, figures("select", typ, slow, **options), width)
 
 
 # the pick
@@ -78,9 +82,23 @@ def test_a_capacitance_just_past_one_and_a_half_is_passed_over(pin):
     assert any(pin in reason for reason in reasons[past.name])
 
 
-def test_a_select_one_site_too_wide_is_passed_over():
-    assert study.pick([select(sites=12)], "select")[0] is None
-    assert study.pick([select(sites=11)], "select")[0] is not None
+def test_the_width_limits_are_the_width_rows():
+    assert {family: study.width_limit(family) for family in study.FAMILIES} == WIDEST
+
+
+def test_a_select_one_grid_step_too_wide_is_passed_over():
+    chosen, reasons = study.pick([select(width=5.285)], "select")
+    assert chosen is None and "width_mux2" in reasons[select(width=5.285).name][0]
+    assert study.pick([select(width=5.28)], "select")[0] is not None
+
+
+def test_a_configuration_without_the_width_row_fails(tmp_path):
+    path = tmp_path / "ogee.toml"
+    path.write_text('[[spec]]\nname = "width_tspc"\nmax = 13.44\n')
+    with pytest.raises(study.StudyError, match="width_tbuf"):
+        study.width_limit("driver", path)
+    with pytest.raises(study.StudyError, match="missing"):
+        study.width_limit("driver", tmp_path / "none.toml")
 
 
 def test_a_driver_whose_output_conducts_is_passed_over():
@@ -91,7 +109,7 @@ def test_a_driver_whose_output_conducts_is_passed_over():
 
 
 def test_a_candidate_that_is_not_drawable_is_never_picked():
-    refused = study.Candidate("mux2", study.FORMS["mux2"].sizes(data_pmos=1.2), "test", "no room", 0, None)
+    refused = study.Candidate("mux2", study.FORMS["mux2"].sizes(data_pmos=1.2), "test", "no room", 0, None, 0.0)
     chosen, reasons = study.pick([refused], "select")
     assert chosen is None and reasons[refused.name] == ["not drawable: no room"]
 
@@ -271,3 +289,12 @@ def test_the_report_is_what_its_generator_writes(tmp_path):
 def test_a_report_without_kept_results_fails(tmp_path):
     with pytest.raises(study.StudyError, match="missing"):
         report.write(tmp_path / "out.rst", results=tmp_path / "none.json")
+
+
+def test_every_candidate_of_the_grid_is_drawn_with_its_familys_ports(tmp_path):
+    for form, sizes, why in study.driver_grid() + study.select_grid():
+        candidate = study.draw(study.Candidate(form, sizes, why), tmp_path)
+        assert not candidate.drawable, candidate.drawable
+        family = study.FAMILIES[candidate.family]
+        assert candidate.width_sites <= family.sites
+        assert (tmp_path / f"{candidate.name}.lef").is_file()

@@ -13,7 +13,7 @@ MACRO og_tbuf_4
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.615 1.72 5.905 2.09 ;
@@ -64,7 +64,7 @@ MACRO og_tbuf_4
         RECT 0.7 0.22 0.86 0.82 ;
         RECT 1.72 0.22 1.88 0.85 ;
         RECT 2.74 0.22 2.9 0.85 ;
-        RECT 5.8 0.22 5.96 1.15 ;
+        RECT 5.8 0.22 5.96 1.18 ;
     END
   END VSS
   OBS
@@ -86,7 +86,7 @@ MACRO og_tbuf_4
       RECT 5.24 1.38 6.31 1.54 ;
       RECT 5.29 0.44 5.45 1.15 ;
       RECT 5.29 2.27 5.45 3.34 ;
-      RECT 6.31 0.55 6.47 3.21 ;
+      RECT 6.31 0.58 6.47 3.21 ;
   END
 END og_tbuf_4
 

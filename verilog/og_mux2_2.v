@@ -12,11 +12,11 @@ module og_mux2_2 (A0, A1, S, X);
 	// Timing
 	// Every delay and limit is the Liberty table entry at the middle of each axis (index 2 of 5).
 	specify
-		(A0 +=> X) = (0.4155, 0.4000);
-		(A1 +=> X) = (0.4154, 0.4002);
-		if (~A0 & A1) (S +=> X) = (0.4043, 0.3811);
-		if (A0 & ~A1) (S -=> X) = (0.4236, 0.4223);
-		ifnone (S => X) = (0.4236, 0.4223);
+		(A0 +=> X) = (0.3491, 0.3425);
+		(A1 +=> X) = (0.3523, 0.3481);
+		if (~A0 & A1) (S +=> X) = (0.3387, 0.3257);
+		if (A0 & ~A1) (S -=> X) = (0.3826, 0.3829);
+		ifnone (S => X) = (0.3826, 0.3829);
 	endspecify
 endmodule
 `endcelldefine

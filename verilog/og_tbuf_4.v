@@ -15,8 +15,8 @@ module og_tbuf_4 (A, TE_B, Z);
 	// Timing
 	// Every delay and limit is the Liberty table entry at the middle of each axis (index 2 of 5).
 	specify
-		(A +=> Z) = (0.5577, 0.4520);
-		(TE_B => Z) = (0.4998, 0.4671, 0.1505, 0.4998, 0.0322, 0.4671);
+		(A +=> Z) = (0.5514, 0.4529);
+		(TE_B => Z) = (0.4995, 0.4671, 0.1505, 0.4995, 0.0322, 0.4671);
 	endspecify
 endmodule
 `endcelldefine

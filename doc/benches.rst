@@ -511,7 +511,7 @@ The bench also simulates again the driven delays that the datasheets print from 
 characterisation's ``build/char/compare.json``, and ``*_datasheet`` rows hold the two within 2%.
 Every arc, state and edge goes into ``versus_kit.csv`` in the bench's run folder.
 
-.. list-table:: versus_kit (``signoff run signoff/ogee.toml`` of 20 December 2026 after the sizing study, 8 cores)
+.. list-table:: versus_kit (``signoff run signoff/ogee.toml`` of 20 December 2026 after the select and driver study, 8 cores)
    :header-rows: 1
 
    * - figure
@@ -547,52 +547,53 @@ Every arc, state and edge goes into ``versus_kit.csv`` in the bench's run folder
      - -191.5 and +68.1 ps
      - recorded
    * - og_mux2_2 A0 and A1 to X, driven ratio
-     - 1.100
-     - 1.117
-     - below 1.0 (missed)
+     - 0.939
+     - 0.932
+     - below 1.0
    * - og_mux2_2 A0 and A1 to X, bare ratio
-     - 1.137
-     - 1.162
+     - 0.914
+     - 0.902
      - recorded
    * - og_mux2_2 S to X, driven ratio
-     - 1.075
-     - 1.087
+     - 0.950
+     - 0.944
      - recorded
-   * - og_mux2_2 largest capacitance ratio (S)
-     - 1.136
-     - 1.148
+   * - og_mux2_2 largest capacitance ratio (A0)
+     - 1.176
+     - 1.175
      - 1.5
    * - og_tbuf_4 A to Z, driven ratio
-     - 0.972
-     - 0.969
+     - 0.967
+     - 0.965
      - below 1.0
    * - og_tbuf_4 A to Z, bare ratio
-     - 0.964
-     - 0.959
+     - 0.955
+     - 0.951
      - recorded
    * - og_tbuf_4 TE_B enable, driven ratio
      - 1.047
      - 1.047
      - recorded
    * - og_tbuf_4 largest capacitance ratio (A)
-     - 0.949
-     - 0.947
+     - 0.977
+     - 0.975
      - 1.5
    * - og_tbuf_4 and sg13g2_ebufn_4 disable, slower edge
      - 88.2 and 79.3 ps
      - 117.5 and 107.8 ps
      - recorded
 
-The TSPC flop and the driver meet their bounds at both corners, and the select misses by 10% to
-12% on A0 and A1 rising, which stands in ``signoff/pending``. The select's first stage is
-0.84/0.50 um against the kit's 1.0/0.74 um. og_msdff_2's D enters through a transmission gate, so
-while the gate is open D also charges the master latch's node behind it, where the kit flop's D
-sees only the gates of two 0.42 um transistors. That is why its capacitance ratio is 3.3.
+All three bounded cells meet their bounds at both corners. The widths of og_tbuf_4 and og_mux2_2
+come from the select and driver study (``doc/select_driver_study.rst``). Before it, og_mux2_2's
+first stage was 0.84/0.50 um against the kit's 1.0/0.74 um and it took 1.100 times the kit's
+delay at typ and 1.117 at slow, and og_tbuf_4 took 0.972 and 0.969. og_msdff_2's D enters through
+a transmission gate, so while the gate is open D also charges the master latch's node behind it,
+where the kit flop's D sees only the gates of two 0.42 um transistors. That is why its capacitance
+ratio is 3.3.
 
-The bare delays at typ agree within 0.1% with single plain decks on the same netlists: og_mux2_2
-A0 to X 212.6 and 221.2 ps against 212.5 and 221.3 ps, sg13g2_mux2_2 187.0 and 214.5 ps against
-187.0 and 214.7 ps, og_tbuf_4 168.4 and 159.2 ps, and sg13g2_ebufn_4 174.7 and 167.0 ps. At slow,
-og_mux2_2 A0 rising is 324.3 ps and sg13g2_mux2_2's 279.2 ps, as the plain decks gave.
+``tests/test_versus_kit.py`` holds the bench's bare delay of og_mux2_2 from A0 rising within 1% of
+a single plain deck on the same netlists, and its capacitance of A0 within 15% of the committed
+Liberty's.
 
 Second opinions
 ---------------
@@ -664,6 +665,10 @@ each is tight enough to catch a factor of 2 or a swapped edge.
      - the committed Liberty
      - 5 ps
      - ``tests/test_versus_kit.py``
+   * - settled currents of og_tbuf_4's output stage, typ
+     - a plain deck's DC operating point
+     - 1%
+     - ``tests/test_select_driver.py``
    * - internal energy, og_mux2_2 A0 to X falling, typ
      - the supply current of a plain deck integrated by hand, less leakage
      - 10%

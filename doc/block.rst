@@ -177,13 +177,14 @@ with our slow Liberty (clock-to-Q and setup, read bilinearly with the engine's o
 Results
 -------
 
-From ``ogee block`` on 20 December 2026 with the views of this revision, on 8 cores:
+From ``ogee block`` on 20 December 2026 with the views of og_tbuf_4 and og_mux2_2 at the select
+and driver study's widths, on 8 cores:
 
 ========================  ==================================================================
 die                       100 um x 100 um, core 60 um x 60 um (20 um margin for the power ring)
 cells                     32 (702 um2, 21% of the core), and 214 fill cells
-wire length               809 um after detailed routing
-flow wall time            59 s on 8 cores, 58 s on 2 cores in a clean-clone CI run the same day
+wire length               803 um after detailed routing
+flow wall time            57 s on 8 cores
 ========================  ==================================================================
 
 =================  =====  ============================================

@@ -281,18 +281,6 @@ def draw(candidate, folder=DRAWN):
     return candidate
 
 
-def study_config(names, folder=DRAWN, path=FOLDER / "select_driver.toml"):
-    """A signoff configuration of the drawn candidates, for their drawn checks and extraction."""
-    relative = Path(folder).resolve().relative_to(ROOT.resolve())
-    cells = ", ".join(f'"{name}"' for name in names)
-    Path(path).write_text("\n".join([
-        "# Written by ogee select-driver: the drawn candidates of the study of og_tbuf_4 and og_mux2_2.",
-        'kind = "cells"', 'kit = "ihp-sg13g2"', "", "[library]", f"cells = [{cells}]",
-        f'layout = "{relative}/{{cell}}.gds"', f'schematic = "{relative}/{{cell}}.cdl"',
-        f'lef = ["{relative}/{{cell}}.lef"]', ""]))
-    return path
-
-
 def description(candidates, path, with_kit=True):
     """A characterisation description of the candidates, each described as its family's cell is in
     cells/char.toml. Without the kit cell the engine runs a candidate at the datasheets' loads."""
@@ -537,7 +525,7 @@ def conduction_figures(name, folder, points=None):
 def run_study(families=("driver", "select"), jobs=JOBS, out=RESULTS, report=None):
     """Draws every candidate, checks and extracts the drawable ones, and measures them; writes `out`."""
     from ogee.char.run import extract
-    from ogee.sizing import signoff
+    from ogee.sizing import signoff, study_config
 
     grid = []
     if "driver" in families:
@@ -550,7 +538,8 @@ def run_study(families=("driver", "select"), jobs=JOBS, out=RESULTS, report=None
         report(f"{len(drawn)} of {len(candidates)} candidates drawable; drc and lvs by signoff")
     if not drawn:
         raise StudyError("no candidate is drawable")
-    config = study_config([candidate.name for candidate in drawn])
+    config = study_config([candidate.name for candidate in drawn], DRAWN, FOLDER / "select_driver.toml",
+                          "ogee select-driver: the drawn candidates of the study of og_tbuf_4 and og_mux2_2")
     relative = str(Path(config).resolve().relative_to(ROOT.resolve()))
     checked = signoff("run", relative, "--only", "drc,lvs")
     if "PASS  drc" not in checked or "PASS  lvs" not in checked:

@@ -432,13 +432,14 @@ def draw(sizes, schematic, folder=DRAWN):
     return name
 
 
-def study_config(names, folder=DRAWN, path=STUDY):
+def study_config(names, folder=DRAWN, path=STUDY,
+                 header="ogee sizing: the drawn candidates of the sizing study of og_tspc_dff_2"):
     """A signoff configuration of the drawn candidates, for their extraction and drawn checks."""
     root = ROOT.resolve()
     relative = Path(folder).resolve().relative_to(root)
     cells = ", ".join(f'"{name}"' for name in names)
     Path(path).write_text("\n".join([
-        "# Written by ogee sizing: the drawn candidates of the sizing study of og_tspc_dff_2.",
+        f"# Written by {header}.",
         'kind = "cells"', 'kit = "ihp-sg13g2"', "", "[library]", f"cells = [{cells}]",
         f'layout = "{relative}/{{cell}}.gds"', f'schematic = "{relative}/{{cell}}.cdl"',
         f'lef = ["{relative}/{{cell}}.lef"]', ""]))

@@ -92,21 +92,29 @@ def _family(candidates, kit, family):
     other = "TE_B" if family == "driver" else "S"
     first = measured[0] if measured else None
     rows = []
+
+    def slower(candidate, pins, role):
+        return max(candidate.figure(f"typ_{COMPARISON}_{pin}_{edge}_{role}_ps") for pin in pins
+                   for edge in ("rise", "fall"))
+
     for candidate in measured:
         delays = [f"{max(candidate.figure(f'typ_{COMPARISON}_{pin}_{edge}_ours_ps') for pin in data_pins):.1f}"
                   for edge in ("rise", "fall")]
         rows.append([number[candidate.name], *delays,
                      *[_ratio(candidate, corner, load) for load in (COMPARISON, LAST) for corner in study.CORNERS],
+                     f"{slower(candidate, [other], 'ours'):.1f}",
                      *[f"{candidate.figure(f'{corner}_{COMPARISON}_recorded_ratio'):.3f}" for corner in study.CORNERS]])
     if first is not None:
         rows.append([kit_name, *[f"{max(first.figure(f'typ_{COMPARISON}_{pin}_{edge}_kit_ps') for pin in data_pins):.1f}"
-                                 for edge in ("rise", "fall")], *["1"] * 6])
+                                 for edge in ("rise", "fall")], *["1"] * 4, f"{slower(first, [other], 'kit'):.1f}",
+                     "1", "1"])
     lines += [f"Driven delays. The first two columns are the slower of {' and '.join(data_pins)} to the output at "
               f"typ and {SPOKEN[COMPARISON]}, in ps, by output edge. The ratios are ours over the kit cell's on the same "
-              f"decks, the worst over the data arcs at each corner and load, and the last two the worst over the "
-              f"{other} arcs, which are recorded and carry no bound.", ""]
+              f"decks, the worst over the data arcs at each corner and load. The last three columns give the "
+              f"slower {other} arc at typ in ps and the worst {other} ratios, which are recorded and carry no bound.",
+              ""]
     lines += _simple(["#", "rise ps", "fall ps", f"typ {COMPARISON}", f"slow {COMPARISON}", f"typ {LAST}",
-                      f"slow {LAST}", f"{other} typ", f"{other} slow"], rows)
+                      f"slow {LAST}", f"{other} ps", f"{other} typ", f"{other} slow"], rows)
 
     rows = []
     for candidate in measured:

@@ -324,21 +324,17 @@ def load_name(load):
     return f"{load * 1e15:g}fF"
 
 
-def point(corner):
-    from ogee.sizing import where
-
-    return where(corner)
-
-
 def compare(candidates, folder, driver, description_path, report=None, jobs=JOBS):
     """The versus_kit decks of every candidate against its kit cell at each corner and load."""
+    from ogee.sizing import where
+
     names = [candidate.name for candidate in candidates]
     pairs = {pair.ours.name: pair for pair in versus_kit.load_pairs(names, sim.EXTRACTED, description_path)}
     work = []
     for corner in CORNERS:
         for load in LOADS:
             place = Path(folder) / corner / load_name(load)
-            for label_, name, job in versus_kit.tasks(point(corner), list(pairs.values()), driver, place, load):
+            for label_, name, job in versus_kit.tasks(where(corner), list(pairs.values()), driver, place, load):
                 work.append(((corner, load, name), f"{corner} {load_name(load)} {label_}", job))
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:

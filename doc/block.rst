@@ -118,6 +118,26 @@ slowest_period   30.0 ns  the hold time of og_tspc_dff_2 at its worst point, 31.
                           TSPC clock pin (half a CLK_IN period) times the margin of 2, rounded down
 ===============  =======  ===========================================================================
 
+The fastest period holds at the slow corner with CLK_IN at a 50% duty cycle, where the divider
+counts by 5 and by 4 as MC says. At 0.46 ns the divider miscounts with slow transistors at 1.08 V
+and -40 C, where MC high divides by 6. No Liberty covers slow transistors in the cold, so STA
+cannot show this. At 0.46 ns it also miscounts at the slow corner with a 45% duty cycle, dividing
+by 6 with MC high and by 5 with MC low. STA's setup check, which runs from rising edge to rising
+edge, passes such a clock, and the flops' clock pins still see a 196 ps high phase, above the
+0.186 ns minimum pulse width that the slow Liberty gives at their 30 ps slew. Stage three of the
+TSPC flop discharges QN only while CLK is high, so a shorter high phase makes Q later. Q2 rose
+253.5 ps after CLK at the 45% duty against 237.6 ps at 50%, and Q2 feeds both the D1 and the D3
+gate.
+
+These figures come from transistor-level runs of 21 December 2026 on the routed block of
+``ogee block`` at 95b47d2. The og\_ cells were the netlists of ``signoff extract``, the kit's cells
+their SPICE netlists, and every net carried its capacitance from the flow's SPEF, lumped to
+ground. CLK_IN came from a kit sg13g2_buf_4 driven by a 50 ps ramp (20% to 80%), and the duty
+cycles above are those of the ramp. PS_OUT, CLK_OUT and OBS carried 20 fF each. MC was loaded as 1
+and then as 0 on CFG_CLK, with SEL 0 and OBS_SEL 1, and each value ran for 40 CLK_IN periods. The
+run at -40 C needed ``.option rshunt=1e12`` to find its operating point, and the two slow-corner
+runs repeated with it gave the same counts. The decks are not kept in the repository.
+
 A hold time here is the float that the cell survives at its hold floor, half a period of the floor
 frequency. Every TSPC clock pin of this block is on CLK_IN, so its longest phase is half a
 period. When og_tspc_dffr_2 replaces the kit flops after PS_OUT, its pins float for 3, 5 and 10

@@ -60,8 +60,8 @@ minimum pulse width       the same search on the width of a lone high or low clo
                           narrower than one ramp turns back before reaching the far rail.
 pin capacitance           charge drawn from the input's source over each edge, over the supply,
                           at the middle slew and the smallest load, the largest over the states.
-three-state output        the same charge with the driver off, driving the output through the
-                          switch.
+three-state output        the same charge with the driver off and the data inputs low, driving
+                          the output through the switch.
 leakage                   power from every source in each input state (for flops also the
                           stored value). Logic cells use the DC operating point. Flops set their
                           state in a transient with gear integration and are read 50 us later,

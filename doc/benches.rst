@@ -151,13 +151,13 @@ low, leaks up, and Q falls before D moves (about 17.7 us into the 50 us low phas
 in the paper.
 
 With D changing just after the rising edge, as in a divider, the flop fails at 50 kHz at the slow
-corner and at 10 kHz at typ. This agrees with the hold floors below (44.3 kHz at typ, 248 kHz at
-slow). We ran it on 21 December 2026 on the netlists extracted at 95b47d2, outside the bench and
-with the bench's pass rule. D was a square wave at half the clock rate through a kit sg13g2_inv_1,
-changing 0.3 ns after each rising clock edge, CLK came through a kit sg13g2_buf_8, and Q carried
-the load of u_half's Q in the routed block (its feedback inverter, A0 of u_select_low, A of
-u_obs_drive3 and the 1.58 fF of wire that the block's SPEF gives). The flop held only at 50 kHz at
-typ, and sampled wrongly at 10 kHz at typ and at both frequencies at the slow corner.
+corner and at 10 kHz at typ. It holds only at 50 kHz at typ, and fails at 10 kHz at the slow corner
+too. This agrees with the hold floors below (44.3 kHz at typ, 248 kHz at slow). We ran it on
+21 December 2026 on the netlists extracted at 95b47d2, outside the bench and with the bench's pass
+rule. D was a square wave at half the clock rate through a kit sg13g2_inv_1, changing 0.3 ns after
+each rising clock edge, CLK came through a kit sg13g2_buf_8, and Q carried the load of u_half's Q
+in the routed block (its feedback inverter, A0 of u_select_low, A of u_obs_drive3 and the 1.58 fF
+of wire that the block's SPEF gives).
 
 Each bench invocation took about 9 s of wall time at either corner (12 s under ``signoff sim``)
 on the shared 8-core machine, so ``minutes = 1`` leaves more than twice that.
